@@ -4,7 +4,7 @@
    beta3, eps and offset, and from their mean the coefficients eta1, eta3 (model/stage.py).
 2. puck_core converts the staircase: odd levels with D1 shifted, levels ordered so that extremes
    follow each other (design review R2). Decisions are read from dh/dl at each falling clk edge
-   (docs/phases.md), aligned by `first`; residues from the output at each sample instant.
+   (doc/phases.md), aligned by `first`; residues from the output at each sample instant.
 3. Codes are rebuilt with eta1, eta3 and compared with the ideal codes (max_err_lsb), with the
    stage model's codes for the same inputs (code_err_lsb), and each cycle's residue with the stage
    model fed the transistors' own input and decision for that cycle (resid_err_mv: cycle 1;

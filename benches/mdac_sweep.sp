@@ -34,7 +34,7 @@ XcmpL cbp cbn refn refp refp refn vcm 0 smp smpb stb ql qlb vlx vdd 0 comp
 * 22 cycles (the startup bench shows a slower 1 us ramp).
 * The configuration's gear method and reltol 1e-4, with the step capped at 0.5 ns (the print step
 * is ngspice's cap): with a 2-20 ns cap, reltol 1e-3 or the trapezoidal method, runs stopped with
-* 'timestep too small' at switching edges (docs/design-notes.md).
+* 'timestep too small' at switching edges (doc/design-notes.md).
 .tran 0.5n {TSTOP}
 .control
 set num_threads=1

@@ -38,7 +38,7 @@ Cfirst first 0 5f
 * 22 cycles (the startup bench shows a slower 1 us ramp).
 * The configuration's gear method and reltol 1e-4, with the step capped at 0.5 ns (the print step
 * is ngspice's cap): with a 2-20 ns cap, reltol 1e-3 or the trapezoidal method, runs stopped with
-* 'timestep too small' at switching edges (docs/design-notes.md).
+* 'timestep too small' at switching edges (doc/design-notes.md).
 .tran 0.5n {(23+56)*tclk}
 .control
 set num_threads=1

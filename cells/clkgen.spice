@@ -1,5 +1,5 @@
 * clkgen: switch controls, comparator sample/strobe and CMFB phases of puck-loop.
-* Static CMOS on sg13_lv devices; order of events and port order as in docs/phases.md.
+* Static CMOS on sg13_lv devices; order of events and port order as in doc/phases.md.
 *
 * Timing after the rising clk edge (50 %), tt, from the private clkgen bench:
 *   clk --AOI21--> tX opens 0.42 ns; clk --NAND--> smp falls 0.07 ns before it (the sample)

@@ -14,7 +14,7 @@ Xseq clk rst_n sh_req ph in_sel sh first vddd vss puck_seq
 * across the pair and 1 pF from each to vss hold the kick to ~0.1 V for well under 1 ns behind the
 * 50 Ohm bench source, far inside the 275 ns amplification. Each 1 pF MIM has 20 Ohm of estimated
 * series resistance (its plate and strap wiring; kit Rparasitic); without it the decoupling's MIM
-* model (55 mOhm) made transients stop with 'timestep too small' (docs/design-notes.md).
+* model (55 mOhm) made transients stop with 'timestep too small' (doc/design-notes.md).
 XRref1 refp cref1 Rparasitic r=20
 XCref1 cref1 refn cap_cmim w=25.8u l=25.8u
 XRref2 refp cref2 Rparasitic r=20

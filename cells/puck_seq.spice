@@ -1,6 +1,6 @@
 * puck_seq: conversion sequencer, sg13g2_stdcell netlist.
 * Generated from rtl/puck_seq.sv by `TMPDIR=/tmp python3 rtl/synth.py` (Yosys,
-* sg13g2_stdcell_typ_1p20V_25C.lib); do not edit. Pins: docs/phases.md.
+* sg13g2_stdcell_typ_1p20V_25C.lib); do not edit. Pins: doc/phases.md.
 .subckt puck_seq clk rst_n sh_req ph in_sel sh first VDD VSS
 X0 in_sel n9 VDD VSS sg13g2_inv_1
 X1 n10 clk VDD VSS sg13g2_inv_1

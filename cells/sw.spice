@@ -1,5 +1,5 @@
 * sw — every switch of the MDAC: CMOS transmission gates (NMOS gate on the control, PMOS gate on its
-* complement; NMOS bulk vss, PMOS bulk vdd). Ports and controls as in docs/phases.md.
+* complement; NMOS bulk vss, PMOS bulk vdd). Ports and controls as in doc/phases.md.
 *
 * Sizing, from the switch's on-resistance at ss (1.08 V, -20 C), where a mid-rail (0.55 V) signal
 * leaves both devices near threshold: a 1u/2u gate (L = 0.13 um) measured 75 kOhm at 0.55 V,

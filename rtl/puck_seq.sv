@@ -1,4 +1,4 @@
-// puck_seq: conversion sequencer of the cyclic ADC (docs/phases.md, "Cycles").
+// puck_seq: conversion sequencer of the cyclic ADC (doc/phases.md, "Cycles").
 //
 // One conversion is 14 cycles of clk; cycle k starts at a rising clk edge.
 //   ph     rising edge:  1 in odd cycles (set A amplifies), 0 in even cycles.

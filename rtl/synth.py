@@ -16,7 +16,7 @@ import re
 import subprocess
 import sys
 
-PORTS = ["clk", "rst_n", "sh_req", "ph", "in_sel", "sh", "first"]  # docs/phases.md
+PORTS = ["clk", "rst_n", "sh_req", "ph", "in_sel", "sh", "first"]  # doc/phases.md
 MAX_CELLS = 40
 
 YOSYS_SCRIPT = """\
@@ -125,7 +125,7 @@ def main():
     header = [
         "* puck_seq: conversion sequencer, sg13g2_stdcell netlist.",
         f"* Generated from {args.rtl} by `TMPDIR=/tmp python3 rtl/synth.py` (Yosys,",
-        "* sg13g2_stdcell_typ_1p20V_25C.lib); do not edit. Pins: docs/phases.md.",
+        "* sg13g2_stdcell_typ_1p20V_25C.lib); do not edit. Pins: doc/phases.md.",
     ]
     n = write_spice(module, stdcell_pins(spice), args.out, header)
     print(f"puck_seq: {n} cells -> {args.out}")

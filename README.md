@@ -89,5 +89,5 @@ failed stands in `signoff/pending`, which CI prints.
 | `model/` | `stage.py`: the stage equations, the cubic fit, the code rebuild |
 | `rtl/`, `tb/` | the sequencer's SystemVerilog, its synthesis script, its Icarus bench and hand-written cycle table |
 | `signoff/` | the sign-off configuration, the locked limits (an identical copy), the open items |
-| `docs/` | `phases.md` (clock phases and ports), `design-notes.md`, `review.md` |
+| `doc/` | `phases.md` (clock phases and ports), `design-notes.md`, `review.md` |
 | `tests/` | unit tests of the measurement code |
