@@ -3,6 +3,7 @@
 #   make check    builds everything from source, unit tests, logic bench, signoff run, pending list
 #   make seq      re-synthesises the sequencer and rewrites cells/puck_seq.spice (generated)
 #   make corners  runs every bench at tt, ss and ff one by one (long; results in build/)
+#   make layout   draws the core from layout/*.tcl into build/layout/ (layout-png: doc/ pictures)
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -12,13 +13,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all check test seq seq-check seq-tb signoff pending corners clean
+.PHONY: all check test seq seq-check seq-tb layout layout-png conv-stream signoff pending corners clean
 
-all:
+all: layout
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
 	@echo; cat build/signoff/puck.sim.conv/spec/table.md
 
-check: seq-check test seq-tb signoff pending
+check: seq-check test seq-tb layout signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -37,11 +38,25 @@ seq-tb:
 	iverilog -g2012 -o build/tb/puck_seq_tb tb/puck_seq_tb.sv rtl/puck_seq.sv
 	vvp -N build/tb/puck_seq_tb +table=tb/puck_seq_table.txt
 
-# --- sign-off: every configuration in signoff/, whole ---
+# --- the transistors' decisions at tt, recorded for the logic bench's replay (generated, committed) ---
+conv-stream: layout
+	$(SIGNOFF) sim $(CONFIG) conv --corner tt
+	$(PYTHON) -m benches.record build/signoff/puck.sim.conv/spec/conv/tt 1.2 tests/cases/conv_tt_stream.txt
+
+# --- the drawn core: Magic scripts -> build/layout/*.gds (nothing built is committed) ---
+layout:
+	$(MAKE) -C layout
+
+layout-png: layout
+	$(MAKE) -C layout png
+
+# --- sign-off: every configuration in signoff/, whole; wall time and CPU summed over its runs ---
 signoff:
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	  echo "== signoff run $$c"; \
+	  /usr/bin/time -f "== $$c: wall %e s, CPU %U s user + %S s system, summed over its runs" \
+	    $(SIGNOFF) run $$c; done
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

@@ -10,23 +10,20 @@
    model fed the transistors' own input and decision for that cycle (resid_err_mv: cycle 1;
    resid3_err_mv: cycles 1-3).
 """
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
 from benches import sim, sweep
 from model import stage
 
 T = sim.T_CLK
-# eight input codes (code centres), odd levels (1st, 3rd, ...) converted with D1 shifted; the
-# shifted levels sit where the shifted decision points move D1 (+0.17 V: region ii's largest
-# residue). Two runs side by side convert four levels each, after a warm-up conversion; the
-# extremes follow each other inside a run (-0.44 V then +0.44 V).
-LEVELS = [(686, True), (62, False), (962, True), (338, False),
-          (461, True), (819, False), (205, True), (573, False)]
-RUNS = [LEVELS[:4], LEVELS[4:]]
-RESET_CYCLES = 8.5          # rst_n rises at a falling edge, once bias and common mode have settled
-FIRST_CYCLE0 = 9           # the rising edge that starts conversion 0 (a warm-up conversion)
+# Eight input codes (code centres) in four runs of two, run side by side; the second level of
+# each run jumps across the range from the first (design review R2), and every run holds one
+# level with D1 shifted. The shifted levels sit where the shifted decision points move D1.
+RUNS = [[(62, False), (962, True)], [(819, False), (205, True)],
+        [(338, False), (686, True)], [(573, False), (461, True)]]
+LEVELS = [level for run in RUNS for level in run]
+RESET_CYCLES = 7.5          # rst_n rises at a falling edge, once the bias has settled
+FIRST_CYCLE0 = 8            # the rising edge that starts the first level's conversion
 NCYC = stage.N_DECISIONS    # cycles per conversion
 
 
@@ -35,7 +32,8 @@ def level_volts(code):
 
 
 def stimuli(vdd, levels):
-    convs = [(573, False)] + list(levels) + [(512, False)]   # warm-up, the levels, one to close D14
+    """Sources of one run: the levels, then the next conversion's cycle 0, which closes D14."""
+    convs = list(levels) + [(512, False)]
     t_conv = [(FIRST_CYCLE0 + NCYC * c) * T for c in range(len(convs))]
     vinp, vinn, sh = ([(0.0, 0.0), (sim.RAMP, 0.55)], [(0.0, 0.0), (sim.RAMP, 0.55)],
                       [(0.0, 0.0)])
@@ -54,7 +52,7 @@ def stimuli(vdd, levels):
         f"Vinp vinp_s 0 pwl({sim.pwl(fix(vinp))})",
         f"Vinn vinn_s 0 pwl({sim.pwl(fix(vinn))})",
     ]
-    tstop = t_conv[-1] + 1.0 * T
+    tstop = t_conv[-1] + 0.5 * T + 10e-9
     return ("\n".join("\n+ ".join(sim.wrap(ln)) for ln in lines) + "\n", tstop, convs, t_conv)
 
 
@@ -76,19 +74,41 @@ def decisions(wave, t_start, vdd):
     return d
 
 
+def read_run(folder):
+    """Waveforms of one staircase run."""
+    return sim.read_wrdata(sim.Path(folder) / "staircase.dat", ["outd", "dh", "dl", "first", "sh"])
+
+
+def stream_lines(wave, t_start, vdd):
+    """The conversion at t_start as stream lines 'dh dl first sh', one per falling clk edge.
+
+    `sh` falls at the very edge that captures D1, so it is read 2 ns before that edge, where a
+    flip-flop on that edge sees it.
+    """
+    half = vdd / 2
+    t_fall = t_start + (np.arange(1, NCYC + 1) + 0.5) * T
+    decisions(wave, t_start, vdd)
+    dh = sim.at((wave["time"], wave["dh"]), t_fall) > half
+    dl = sim.at((wave["time"], wave["dl"]), t_fall) > half
+    first = sim.at((wave["time"], wave["first"]), t_fall) > half
+    sh = sim.at((wave["time"], wave["sh"]), t_fall - 2e-9) > half
+    return [f"{int(h)} {int(lo)} {int(f)} {int(s) if i == 0 else 0}"
+            for i, (h, lo, f, s) in enumerate(zip(dh, dl, first, sh))]
+
+
 def residues(wave, t_start):
     """R1..R13: the output at the sample instants ending cycles 1..13."""
     return sim.at((wave["time"], wave["outd"]), t_start + np.arange(2, NCYC + 1) * T)
 
 
-def run_staircase(vdd, levels, folder):
-    """Writes and starts one staircase run; returns (convs, t_conv, deck)."""
+def run_staircase(vdd, levels, folder, stop=None):
+    """Writes and runs one staircase run; returns (convs, t_conv, deck)."""
     text, tstop, convs, t_conv = stimuli(vdd, levels)
     out = sim.Path(sim.env("SIGNOFF_DIR")) / folder
     out.mkdir(exist_ok=True)
     (out / "stimuli.spice").write_text(text)
     deck = sim.write_deck("staircase.sp", f"{folder}/staircase.sp", {"TSTOP": f"{tstop:.6e}"})
-    sim.run(deck)
+    sim.run(deck, stop=stop)
     return convs, t_conv, deck
 
 
@@ -108,8 +128,8 @@ def analyse(fits, stairs, vdd):
 
     err_ideal, err_model, err_r1, err_r3 = [], [], [], []
     for convs, t_conv, deck in stairs:
-        wave = sim.read_wrdata(deck.parent / "staircase.dat", ["outd", "dh", "dl", "first"])
-        for c in range(1, len(convs) - 1):
+        wave = read_run(deck.parent)
+        for c in range(len(convs) - 1):
             code_in, shifted = convs[c]
             vin = level_volts(code_in)
             d = decisions(wave, t_conv[c], vdd)
@@ -140,12 +160,10 @@ def analyse(fits, stairs, vdd):
 
 def main():
     name, vdd = sim.corner()
-    # the block sweep and the two staircase runs: three single-thread ngspice runs side by side
-    with ThreadPoolExecutor(1 + len(RUNS)) as pool:
-        sweep_job = pool.submit(sweep.run_sweep, 5, "sweep")
-        stair_jobs = [pool.submit(run_staircase, vdd, lv, f"stair{i}") for i, lv in enumerate(RUNS)]
-        _, fits = sweep_job.result()
-        stairs = [job.result() for job in stair_jobs]
+    jobs = [lambda stop: sweep.run_sweep(5, "sweep", stop)]
+    jobs += [lambda stop, lv=lv, i=i: run_staircase(vdd, lv, f"stair{i}", stop)
+             for i, lv in enumerate(RUNS)]
+    (_, fits), *stairs = sim.run_together(jobs)
     for line in analyse(fits, stairs, vdd):
         print(line)
     return 0

@@ -20,34 +20,14 @@ puck-loop loop: amplification-phase loop gain of the residue amplifier, differen
 * ---- load in the amplification phase: the project's cells with their controls held at DC ----
 * Set A amplifies with k = 0 (aA, fA, zA closed: top plates on the summing node, Cf on the output,
 * Cs on vcm); set B samples the output (tB, sB, fB closed); the comparator bus is on the output and
-* both comparators track it (smp high, stb low); everything else open. Wire loads and the vcmi
-* decoupling as in cells/puck_mdac.spice, less the decoupling's 20 Ohm strap resistance, which
-* moves nothing here (1 pF at vcmi), and with which the operating point at tt failed.
+* both comparators track it (smp high, stb low); everything else open. The vcmi decoupling is
+* that of cells/puck_mdac.spice; the wiring is in the drawn blocks' extracted netlists.
 .subckt mdacload sump sumn outp outn vcm vcmi refp refn vdd vss
 Xcap tAp tAn csAp csAn cfAp cfAn tBp tBn csBp csBn cfBp cfBn vss caparray
 Xsw tAp tAn csAp csAn cfAp cfAn tBp tBn csBp csBn cfBp cfBn sump sumn outp outn vcm vcm cbp cbn refp refn vcm vcmi vss vdd vss vdd vdd vss vss vdd vdd vss vss vdd vss vdd vdd vss vdd vss vdd vss vdd vss vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vdd vss vdd vss sw
 XcmpH cbp cbn refp refn refp refn vcm vss vdd vss vss qh qhb vh vdd vss comp
 XcmpL cbp cbn refn refp refp refn vcm vss vdd vss vss ql qlb vl vdd vss comp
-XWsump sump vss cparasitic c=15f
-XWsumn sumn vss cparasitic c=15f
-XWoutp outp vss cparasitic c=40f
-XWoutn outn vss cparasitic c=40f
-XWcsAp csAp vss cparasitic c=20f
-XWcsAn csAn vss cparasitic c=20f
-XWcfAp cfAp vss cparasitic c=20f
-XWcfAn cfAn vss cparasitic c=20f
-XWcsBp csBp vss cparasitic c=20f
-XWcsBn csBn vss cparasitic c=20f
-XWcfBp cfBp vss cparasitic c=20f
-XWcfBn cfBn vss cparasitic c=20f
-XWtAp tAp vss cparasitic c=10f
-XWtAn tAn vss cparasitic c=10f
-XWtBp tBp vss cparasitic c=10f
-XWtBn tBn vss cparasitic c=10f
-XWcbp cbp vss cparasitic c=20f
-XWcbn cbn vss cparasitic c=20f
-XCvcmi1 vcmi vss cap_cmim w=18u l=18u
-XCvcmi2 vcmi vss cap_cmim w=18u l=18u
+XDvcmi vss vcmi vss vss sg13_lv_nmos w=40u l=4u ng=8
 .ends mdacload
 * ---- end of load ----
 

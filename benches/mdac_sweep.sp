@@ -20,7 +20,16 @@ Rinn vinn_s vinn 100
 * bench current: 2 uA from vdd into ibias with 10 MOhm across the source
 Ibias vdd ibias pwl(0 0 100n 2u)
 Rbias vdd ibias 10meg
-Rclk clk_s clk 50
+Rclk clk_s clk_b 50
+* logic inputs through the kit's stdcell buffers on their own supply
+Vddd vddd 0 pwl(0 0 100n {vdd})
+Xbclk clk clk_b vddd 0 sg13g2_buf_4
+Xbph ph ph_b vddd 0 sg13g2_buf_1
+Xbin in_sel in_b vddd 0 sg13g2_buf_1
+Xbdh dh dh_b vddd 0 sg13g2_buf_1
+Xbdl dl dl_b vddd 0 sg13g2_buf_1
+Xbvh vh vh_b vddd 0 sg13g2_buf_1
+Xbvl vl vl_b vddd 0 sg13g2_buf_1
 
 Xmdac vinp vinn cbp cbn refp refn vcm ibias clk ph in_sel dh dl vh vl smp smpb stb outp outn
 + vcmi vdd 0 puck_mdac
@@ -32,9 +41,7 @@ XcmpL cbp cbn refn refp refp refn vcm 0 smp smpb stb ql qlb vlx vdd 0 comp
 * supplies and references ramp in 100 ns, so the run starts from the trivial all-zero point (the
 * operating point of clkgen at ss does not solve); bias and common mode settle within the first
 * 22 cycles (the startup bench shows a slower 1 us ramp).
-* The configuration's gear method and reltol 1e-4, with the step capped at 0.5 ns (the print step
-* is ngspice's cap): with a 2-20 ns cap, reltol 1e-3 or the trapezoidal method, runs stopped with
-* 'timestep too small' at switching edges (doc/design-notes.md).
+* step cap 0.5 ns
 .tran 0.5n {TSTOP}
 .control
 set num_threads=1

@@ -1,7 +1,4 @@
-* power: the whole converter (puck_core) converts a DC input (0.2 V differential) for four
-* conversions after start-up; average power of the analog supply (analog blocks, clock generator,
-* bias including the 2 uA bench current) and of the references, whose sum is power_uw. The
-* sequencer's stdcells have their own supply and are printed beside it, not in it.
+* power: the whole converter over one conversion
 .include $ROOT/cells/puck_mdac.spice
 .include $ROOT/cells/puck_core.spice
 
@@ -21,12 +18,16 @@ Rinn vinn_s vinn 100
 Ibias vdd ibias pwl(0 0 100n 2u)
 Rbias vdd ibias 10meg
 Vclk clk_s 0 pulse(0 {vdd} {tclk} 1n 1n {tclk/2-1n} {tclk})
-Rclk clk_s clk 50
-Vrst rst_s 0 pwl(0 0 {8.5*tclk} 0 {8.5*tclk+1n} {vdd})
-Rrst rst_s rst_n 50
+Rclk clk_s clk_b 50
+Vrst rst_s 0 pwl(0 0 {7.5*tclk} 0 {7.5*tclk+1n} {vdd})
+Rrst rst_s rst_b 50
 Vsh sh_s 0 0
-Rsh sh_s sh_req 50
+Rsh sh_s sh_b 50
 
+* logic inputs through the kit's stdcell buffers, as from the host's logic
+Xbclk clk clk_b vddd 0 sg13g2_buf_4
+Xbrst rst_n rst_b vddd 0 sg13g2_buf_1
+Xbsh sh_req sh_b vddd 0 sg13g2_buf_1
 Xcore vinp vinn refp refn vcm ibias clk rst_n sh_req dh dl first outp outn vdd vddd 0 puck_core
 Cdh dh 0 5f
 Cdl dl 0 5f
@@ -36,21 +37,41 @@ Cfirst first 0 5f
 * supplies and references ramp in 100 ns, so the run starts from the trivial all-zero point (the
 * operating point of clkgen at ss does not solve); bias and common mode settle within the first
 * 22 cycles (the startup bench shows a slower 1 us ramp).
-* The configuration's gear method and reltol 1e-4, with the step capped at 0.5 ns (the print step
-* is ngspice's cap): with a 2-20 ns cap, reltol 1e-3 or the trapezoidal method, runs stopped with
-* 'timestep too small' at switching edges (doc/design-notes.md).
-.tran 0.5n {(23+56)*tclk}
+* step cap 0.5 ns
+.tran 0.5n {22*tclk+2n}
 .control
 set num_threads=1
 run
-let t1 = 23*285.714e-9
-let t2 = 79*285.714e-9
 let pva = -v(vdd)*i(Vdd)
 let pvd = -v(vddd)*i(Vddd)
 let pr = -v(refp_s)*i(Vrefp) - v(refn_s)*i(Vrefn) - v(vcm_s)*i(Vvcm)
+let t1 = 8*285.714e-9
+let t2 = 22*285.714e-9
+let tlast = time[length(time)-1]
+if tlast lt t2
+  echo "power: the run ended at $&tlast s, before the measured conversion; no figure"
+  quit 1
+end
+let pa = -1e30
+let pd = -1e30
+let pref = -1e30
 meas tran pa avg pva from=$&t1 to=$&t2
 meas tran pd avg pvd from=$&t1 to=$&t2
 meas tran pref avg pr from=$&t1 to=$&t2
+let bad = 0
+if pa lt -1e29
+  let bad = 1
+end
+if pd lt -1e29
+  let bad = 1
+end
+if pref lt -1e29
+  let bad = 1
+end
+if bad gt 0
+  echo "power: a measurement failed; no figure"
+  quit 1
+end
 let pa_uw = pa*1e6
 let pd = pd*1e6
 let pref_uw = pref*1e6

@@ -8,6 +8,8 @@ missing output or a line that does not parse raises, and the bench exits non-zer
 import os
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -47,14 +49,24 @@ def write_deck(template, name, extra=None):
     return path
 
 
-def run(deck, timeout_s=8400):
-    """Run ngspice in batch on one thread; the log lands beside the deck. Raises on any error."""
+def run(deck, stop=None):
+    """Run ngspice in batch on one thread; the log lands beside the deck. Raises on any error.
+
+    stop: a threading.Event; when a sibling run fails it is set, and this run is ended at once.
+    The bench's time-out is signoff's (its minutes key).
+    """
     deck = Path(deck)
     log = deck.with_suffix(".log")
     envv = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=timeout_s, env=envv)
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out,
+                                stderr=subprocess.STDOUT, env=envv)
+        while proc.poll() is None:
+            if stop is not None and stop.is_set():
+                proc.kill()
+                proc.wait()
+                raise SimError(f"{deck.name} was stopped: a sibling run failed")
+            time.sleep(0.5)
     text = log.read_text(errors="replace")
     bad = [ln.strip() for ln in text.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()
@@ -63,6 +75,31 @@ def run(deck, timeout_s=8400):
         raise SimError(f"ngspice failed on {deck.name} (exit {proc.returncode}): "
                        + "; ".join(bad[:3]) + f" (log {log})")
     return text
+
+
+def run_together(jobs):
+    """Run callables side by side, each given a shared stop event; the first failure stops the
+    others and is raised. Returns the results in order."""
+    stop = threading.Event()
+    results = [None] * len(jobs)
+    errors = []
+
+    def work(i, job):
+        try:
+            results[i] = job(stop)
+        except Exception as exc:
+            if not stop.is_set():
+                errors.append(exc)
+            stop.set()
+
+    threads = [threading.Thread(target=work, args=(i, job)) for i, job in enumerate(jobs)]
+    for th in threads:
+        th.start()
+    for th in threads:
+        th.join()
+    if errors:
+        raise errors[0]
+    return results
 
 
 def read_wrdata(path, names):

@@ -19,28 +19,30 @@ Rinp vinp_s vinp 100
 Rinn vinn_s vinn 100
 Ibias vdd ibias pwl(0 0 100n 2u)
 Rbias vdd ibias 10meg
-Rclk clk_s clk 50
-Rrst rst_s rst_n 50
-Rsh sh_s sh_req 50
+Rclk clk_s clk_b 50
+Rrst rst_s rst_b 50
+Rsh sh_s sh_b 50
 
+* logic inputs through the kit's stdcell buffers, as from the host's logic
+Xbclk clk clk_b vddd 0 sg13g2_buf_4
+Xbrst rst_n rst_b vddd 0 sg13g2_buf_1
+Xbsh sh_req sh_b vddd 0 sg13g2_buf_1
 Xcore vinp vinn refp refn vcm ibias clk rst_n sh_req dh dl first outp outn vdd vddd 0 puck_core
 * the decision outputs' next stage (the calibration engine's input flip-flops): 5 fF each
 Cdh dh 0 5f
 Cdl dl 0 5f
 Cfirst first 0 5f
 
-.save v(outp) v(outn) v(dh) v(dl) v(first) v(clk)
+.save v(outp) v(outn) v(dh) v(dl) v(first) v(xcore.sh)
 * supplies and references ramp in 100 ns, so the run starts from the trivial all-zero point (the
 * operating point of clkgen at ss does not solve); bias and common mode settle within the first
 * 22 cycles (the startup bench shows a slower 1 us ramp).
-* The configuration's gear method and reltol 1e-4, with the step capped at 0.5 ns (the print step
-* is ngspice's cap): with a 2-20 ns cap, reltol 1e-3 or the trapezoidal method, runs stopped with
-* 'timestep too small' at switching edges (doc/design-notes.md).
+* step cap 0.5 ns
 .tran 0.5n {TSTOP}
 .control
 set num_threads=1
 run
 let outd = v(outp) - v(outn)
-wrdata staircase.dat outd v(dh) v(dl) v(first)
+wrdata staircase.dat outd v(dh) v(dl) v(first) v(xcore.sh)
 .endc
 .end

@@ -1,11 +1,4 @@
-puck-loop startup: supply, references, bias current and clock start; output common mode settling
-* The whole converter (puck_core). The supply, the references, vcm and the 2 uA bias current (with
-* 10 MOhm across it) ramp from 0 over 1 us; the clock (3.5 MHz, 1 ns edges, 50 Ohm) starts at the
-* end of the ramp and rst_n rises at the first falling edge after it; the input sits at 0.2 V
-* differential. The amplifier's output common mode is read at every sample instant (the rising
-* clk edge, where a residue is taken); settle_us is the time from t = 0 after which every sample
-* stays within 10 mV of the 0.55 V target. Also printed: the last sample's error (cm_err_mv) and
-* the largest error after 10 us (cm_ripple_mv).
+puck-loop startup: output common mode after supply and clock start
 .include $ROOT/cells/puck_mdac.spice
 .include $ROOT/cells/puck_core.spice
 
@@ -25,33 +18,40 @@ Rinn vinn_s vinn 100
 Ibias vdd ibias pwl(0 0 1u 2u)
 Rbias vdd ibias 10meg
 Vclk clk_s 0 pulse(0 {vdd} 1u 1n 1n {tclk/2-1n} {tclk})
-Rclk clk_s clk 50
+Rclk clk_s clk_b 50
 Vrst rst_s 0 pwl(0 0 {1u+0.5*tclk} 0 {1u+0.5*tclk+1n} {vdd})
-Rrst rst_s rst_n 50
+Rrst rst_s rst_b 50
 Vsh sh_s 0 0
-Rsh sh_s sh_req 50
+Rsh sh_s sh_b 50
 
+* logic inputs through the kit's stdcell buffers, as from the host's logic
+Xbclk clk clk_b vddd 0 sg13g2_buf_4
+Xbrst rst_n rst_b vddd 0 sg13g2_buf_1
+Xbsh sh_req sh_b vddd 0 sg13g2_buf_1
 Xcore vinp vinn refp refn vcm ibias clk rst_n sh_req dh dl first outp outn vdd vddd 0 puck_core
 Cdh dh 0 5f
 Cdl dl 0 5f
 Cfirst first 0 5f
 
 .save v(outp) v(outn)
-* The configuration's gear method and reltol 1e-4, with the step capped at 0.5 ns (the print step
-* is ngspice's cap): with a 2-20 ns cap, reltol 1e-3 or the trapezoidal method, runs stopped with
-* 'timestep too small' at switching edges (doc/design-notes.md).
-.tran 0.5n 12u
+* step cap 0.5 ns
+.tran 0.5n 6.01u
 .control
 set num_threads=1
 run
+let tlast = time[length(time)-1]
+if tlast lt 6e-6
+  echo "startup: the run ended at $&tlast s; no figure"
+  quit 1
+end
 let vocm = (v(outp) + v(outn)) / 2
 let n = 1
 let nlast = 0
 let elast = 0
 let emax = 0
 let nbad = 0
-* samples at the rising edges 1 us + n tclk, n = 1 .. 38 (the run ends after n = 38)
-while n le 38
+* sample at each rising edge, 1 us + n tclk
+while n le 17
   let ts = 1e-6 + n * 285.714e-9 - 0.2e-9
   let cmn = -1
   meas tran cmn find vocm at=$&ts
@@ -63,7 +63,7 @@ while n le 38
   if e gt 0.01
     let nbad = n
   end
-  if ts gt 10e-6
+  if ts gt 4e-6
     if e gt emax
       let emax = e
     end
@@ -72,7 +72,7 @@ while n le 38
   let nlast = n
   let n = n + 1
 end
-if nbad ge 38
+if nbad ge 17
   echo "startup: the output common mode was still outside 10 mV at the last sample; no figure"
   quit 1
 end

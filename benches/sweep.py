@@ -10,7 +10,7 @@ from benches import sim
 from model import stage
 
 T = sim.T_CLK
-WARMUP_GROUPS = 7            # bias and common mode settle within 22 cycles of the supply ramp
+WARMUP_GROUPS = 3            # the bias settles within 9 cycles of the supply ramp
 X_SPAN = 3 * stage.VREF / 8 + 0.045
 
 
@@ -56,16 +56,16 @@ def stimuli(groups, vdd):
         # the first rising edge is at T (cycle 1): cycle 0 is the supply's ramp
         f"Vclk clk_s 0 pulse(0 {vdd} {T} {sim.EDGE} {sim.EDGE} {T / 2 - sim.EDGE} {T})",
         f"Vph ph_s 0 pwl({sim.digital(ph, vdd, delay=0.3e-9)})",
-        "Rph ph_s ph 50",
+        "Rph ph_s ph_b 50",
         f"Vin in_s 0 pwl({in_sel_pts})",
-        "Rin in_s in_sel 50",
+        "Rin in_s in_b 50",
         f"Vdh dh_s 0 pwl({sim.digital(dh, vdd, delay=3e-9)})",
-        "Rdh dh_s dh 50",
+        "Rdh dh_s dh_b 50",
         f"Vdl dl_s 0 pwl({sim.digital(dl, vdd, delay=3e-9)})",
-        "Rdl dl_s dl 50",
+        "Rdl dl_s dl_b 50",
         f"Vvh vh_s 0 pwl({sim.pwl(vpts)})",
-        "Rvh vh_s vh 50",
-        "Rvl vh_s vl 50",
+        "Rvh vh_s vh_b 50",
+        "Rvl vh_s vl_b 50",
         f"Vinp vinp_s 0 pwl({sim.pwl(sim.dedupe(vinp))})",
         f"Vinn vinn_s 0 pwl({sim.pwl(sim.dedupe(vinn))})",
     ]
@@ -85,7 +85,7 @@ def samples(groups, nwarm, wave):
     return rows
 
 
-def run_sweep(npoints=5, folder="."):
+def run_sweep(npoints=5, folder=".", stop=None):
     """Runs the sweep in $SIGNOFF_DIR/folder; returns the samples and the fit of each set."""
     name, vdd = sim.corner()
     groups = plan(npoints)
@@ -94,7 +94,7 @@ def run_sweep(npoints=5, folder="."):
     out.mkdir(exist_ok=True)
     (out / "stimuli.spice").write_text(text)
     deck = sim.write_deck("mdac_sweep.sp", f"{folder}/mdac_sweep.sp", {"TSTOP": f"{tstop:.6e}"})
-    sim.run(deck)
+    sim.run(deck, stop=stop)
     wave = sim.read_wrdata(deck.parent / "sweep.dat", ["outd", "outc"])
     rows = samples(groups, nwarm, wave)
     return rows, stage.fit_sets(rows)

@@ -122,3 +122,46 @@ def test_sweep_samples_read_the_right_instants_and_fit():
     assert fits["B"]["beta1"] == pytest.approx(1.90, abs=1e-6)
     assert fits["A"]["beta3"] == pytest.approx(-0.3, abs=1e-4)
     assert fits["B"]["beta3"] == pytest.approx(-0.3, abs=1e-4)
+
+
+def with_sh(wave, t_start, high):
+    """Adds the sequencer's sh: high from mid-cycle 0 to the edge that captures D1."""
+    t = wave["time"]
+    on = (t > t_start - 0.5 * T) & (t < t_start + 1.5 * T) if high else np.zeros(t.size, bool)
+    wave["sh"] = np.where(on, 1.2, 0.0)
+    return wave
+
+
+def test_stream_lines_follow_the_decisions_and_the_shift():
+    d = [1, 0, -1, -1, 0, 1, 1, 0, 0, -1, 1, 0, -1, 1]
+    lines = conv.stream_lines(with_sh(synthetic(d), 0.0, True), 0.0, 1.2)
+    assert len(lines) == 14
+    assert lines[0] == "1 1 1 1"            # D1 = +1, first, shifted
+    assert lines[1] == "0 1 0 0"            # D2 = 0
+    assert lines[2] == "0 0 0 0"            # D3 = -1
+    lines = conv.stream_lines(with_sh(synthetic(d), 0.0, False), 0.0, 1.2)
+    assert lines[0] == "1 1 1 0"
+
+
+def test_stream_lines_refuse_misaligned_first():
+    w = with_sh(synthetic([0] * 14, first_cycle=2), 0.0, False)
+    with pytest.raises(sim.SimError):
+        conv.stream_lines(w, 0.0, 1.2)
+
+
+def test_run_together_stops_the_siblings_of_a_failed_job():
+    import threading
+    started = threading.Event()
+
+    def slow(stop):
+        started.set()
+        assert stop.wait(10), "the sibling was not told to stop"
+        raise sim.SimError("stopped")
+
+    def failing(stop):
+        started.wait(10)
+        raise sim.SimError("failed first")
+
+    with pytest.raises(sim.SimError, match="failed first"):
+        sim.run_together([slow, failing])
+    assert sim.run_together([lambda stop: 1, lambda stop: 2]) == [1, 2]
