@@ -61,7 +61,7 @@ set nmos_bottom [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 
 set pmos_top [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 topc 1 botc 0 viagate 0]
 set pmos_bottom [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 topc 0 botc 1 viagate 0]
 set sense [magic::gencell_makecell sg13g2::cap_cmim w 8.1 l 8.1]
-set refresh [magic::gencell_makecell sg13g2::cap_cmim w 5.7 l 5.7]
+set refresh [magic::gencell_makecell sg13g2::cap_cmim w 8.06 l 8.06]
 load cmfb
 box values 0 0 0 0
 
@@ -123,8 +123,8 @@ foreach net $buses {
 set centre [expr {$last_x / 2.0}]
 foreach {cell w offset top bottom side} [list \
         $sense 8.1 21.0 cmc outp -1 \
-        $refresh 5.7 11.0 rb1 ra1 -1 \
-        $refresh 5.7 11.0 rb2 ra2 1 \
+        $refresh 8.06 11.0 rb1 ra1 -1 \
+        $refresh 8.06 11.0 rb2 ra2 1 \
         $sense 8.1 21.0 cmc outn 1] {
     set x [expr {$centre + $side * $offset}]
     set plate [expr {$w / 2.0 + 0.6}]
