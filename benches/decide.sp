@@ -142,5 +142,6 @@ if ok = 1
 else
   echo "decide: a decision was wrong, a measure failed or the trip point lies outside its window"
 end
+rusage cputime
 .endc
 .end

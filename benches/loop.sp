@@ -261,5 +261,6 @@ if ok
 else
   echo "loop: the operating point or a measurement failed, no figures printed"
 end
+rusage cputime
 .endc
 .end

@@ -44,5 +44,6 @@ set num_threads=1
 run
 let outd = v(outp) - v(outn)
 wrdata staircase.dat outd v(dh) v(dl) v(first) v(xcore.sh)
+rusage cputime
 .endc
 .end

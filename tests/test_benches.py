@@ -165,3 +165,21 @@ def test_run_together_stops_the_siblings_of_a_failed_job():
     with pytest.raises(sim.SimError, match="failed first"):
         sim.run_together([slow, failing])
     assert sim.run_together([lambda stop: 1, lambda stop: 2]) == [1, 2]
+
+
+def test_cpu_table_sums_each_bench_and_corner(tmp_path):
+    from benches import cpu
+    spec = tmp_path / "spec"
+    (spec / "conv" / "tt" / "stair0").mkdir(parents=True)
+    (spec / "conv" / "tt" / "sweep").mkdir(parents=True)
+    (spec / "power" / "tt").mkdir(parents=True)
+    (spec / "conv" / "tt" / "stair0" / "staircase.log").write_text(
+        "x\nTotal analysis time (seconds) = 120.5\n")
+    (spec / "conv" / "tt" / "sweep" / "mdac_sweep.log").write_text(
+        "Total analysis time (seconds) = 60\n")
+    (spec / "power" / "tt" / "run.log").write_text("Total analysis time (seconds) = 3e1\n")
+    (spec / "power" / "tt" / "command.log").write_text("no figure here\n")
+    rows = cpu.table(spec)
+    assert rows[("conv", "tt")] == (180.5, 2)
+    assert rows[("power", "tt")] == (30.0, 1)
+    assert cpu.cpu_seconds(spec / "power" / "tt" / "command.log") is None

@@ -118,17 +118,38 @@ name the run that made them; all are schematic simulations unless said otherwise
   sweep at tt, ss and ff; startup at ff), while gear with a 0.5 ns cap has not stopped in any run
   so far: every long transient deck (sweep, staircase, power, startup) uses it. It is also the
   slowest setting tried, which is what makes conv so long (signoff/pending: `conv-runtime`).
-- **Still open: whole-converter and sweep runs stop at some corners even with gear and 0.5 ns.**
-  Seen in `signoff run` of 2026-12-20 (schematic): power at tt (12.3 us, node refp), startup at tt
-  (8.7 us, refn), one staircase run at ss (4.86 us, clk), the gain sweep at ff (14.1 us, dh).
-  Every named node is driven through a small resistance with little capacitance behind it (the
-  bench's 50 Ohm clock and decision sources, the references), like the undecoupled refp that stopped
-  at 36 ns. A first test points that way: the ss staircase run that stops at 4.86 us (node clk)
-  ran through 5.5 us with an estimated 100 fF wire load on the clock net at the top level, while the
-  same slice without it stopped at 4.86 us again (private decks, gear, 0.5 ns). Not yet applied: the
-  tt results above were made without it. Next: the clock and decision nets' wire loads in puck_core
-  and a driver-like source impedance for the bench's logic inputs, then every bench again. The rows
-  stay open in signoff/pending with the corner and time of each stop.
+- **Whole-converter and sweep runs still stopped with gear and a 0.5 ns cap** (power at tt,
+  12.3 us, node refp; startup at tt, 8.7 us, refn; a staircase at ss, 4.86 us, clk; the sweep at
+  ff, 14.1 us, dh; schematic runs of the first cut). Every stop sits 0.3 to 0.45 ns into a clock
+  edge or where the DAC switches close, and names refp or refn.
+  - *The references' decoupling.* Each MIM decoupling capacitor put a node with no capacitance
+    between its 20 Ohm strap and the kit model's 55 mOhm plate resistance, 18 S beside 0.05 S.
+    NMOS gate capacitors in inversion (PMOS to vdd for refn at 0.3 V, where an NMOS sits at
+    threshold) replace them, 5.6 pF on each reference, 2.8 pF on vcm and about 1.8 pF on vcmi,
+    with no series element. With them the startup deck at tt, which stopped at 8.715 us every
+    time, ran through 12 us, and so did ss (0.5 ns cap).
+  - *The drivers and the clock net.* The bench's logic inputs (clk, rst_n, sh_req, and in the
+    sweep ph, in_sel and the decisions) now pass through the kit's stdcell buffers on the digital
+    supply, as the host's logic would drive them, and the clock net carries an estimated 50 fF
+    of wiring.
+  - *Nodes with no DC path.* A power run with these changes and a 2 ns cap stopped 0.3 ns into a
+    rising edge at 0.57 us, a 22-second reproducer. A 1 TOhm shunt on every node removed the
+    stop; KLU and gmin = 1e-10 did not; shunts on any one group of blocks did not, only on the
+    comparators, the amplifier's bias and CMFB, clkgen and the stdcells together. The reading:
+    at a clock edge many nodes are briefly held by capacitance alone (the comparators' floating
+    gates and plates, the CMFB's refresh plates in the non-overlap, dynamic latch nodes) and the
+    compact models give them no conductance at all. Every simulation of signoff/puck.toml now
+    has rshunt = 1e12 (its [spice] options). A 1 TOhm shunt moves the smallest held node
+    (about 150 fF) by under 2 uV in a cycle.
+  - *The time step.* A 2 ns cap with trtol 20 costs about 0.56 CPU-minutes a simulated us of the
+    whole core at tt, against 1.2 with the 0.5 ns cap, but with it the startup deck at ff
+    stopped at 1.57 and 5.57 us and a staircase run at ss at 5.58 us, even with the shunt; a
+    10 GOhm shunt moved those stops without removing them. Backward Euler (maxord = 1) ran the
+    reproducers through at 2.8 times the cost. Every long deck keeps gear with a 0.5 ns cap.
+  - A stop at ff was traced to the instant when the clock buffer's input inverter begins to
+    switch (0.3 ns into the edge; the last accepted point was accepted, and no step from it
+    converged down to 2.5e-21 s). Ideal resistors in place of the three rppd resistors did not
+    move it, so the resistor model is not the cause.
 
 ## Measurement
 
