@@ -52,9 +52,8 @@ def divide(n, d):
 
 def update_eta1(e1, m_sum):
     """E1 after a normal phase. The two points' overlap sum rises about 2.7 units per unit
-    of E1, so E1 moves against it by 3/8 of the sum."""
-    step = (m_sum >> 1) - (m_sum >> 3)
-    return e1 - step
+    of E1, so E1 moves against it by 3/8 of the sum (a half less an eighth)."""
+    return e1 - (m_sum >> 1) + (m_sum >> 3)
 
 
 def update_eta3(e3, m_sum):
@@ -220,12 +219,12 @@ class Window:
 
     def edges(self, half, log_width):
         """(overlap m, centre shift): the lower side's 50 % point minus the upper side's, and
-        the shift of their midpoint from p, both held to the window. For a symmetric blur a
-        side's counts beyond a limit equal its density times the distance from the limit to
-        its 50 % point."""
-        top = divide(self.below << (log_width + 1), self.reference)
-        bottom = divide(self.above << (log_width + 1), self.reference)
-        return min(top + bottom - 2 * half, 2 * half), clip((top - bottom) >> 1, -half, half)
+        the shift of their midpoint from p. For a symmetric blur a side's counts beyond a
+        limit equal its density times the distance from the limit to its 50 % point; each
+        distance is held to the window (2 half)."""
+        top = min(divide(self.below << (log_width + 1), self.reference), 2 * half)
+        bottom = min(divide(self.above << (log_width + 1), self.reference), 2 * half)
+        return top + bottom - 2 * half, (top >> 1) - (bottom >> 1)
 
 
 # ---- the estimator ----
@@ -240,9 +239,9 @@ class Result:
     log: list                         # (conversion, event) of each phase and load
 
 
-# The overlaps and centre shifts are held to their windows, so eta1 moves by at most
-# 3/8 x 4 x (2048 + 1024 + 512) = 5376 units from 17/32 (0.45 to 0.61) and a centre by at
-# most 8192 + 2048 + 1024 + 512 = 11776 units; neither needs a range check.
+# The distances are held to their windows, so eta1 moves by at most 3/8 x 4 x (2048 + 1024 +
+# 512) = 5376 units from 17/32 (0.45 to 0.61) and a centre by at most 8192 + 2048 + 1024 +
+# 512 = 11776 units; neither needs a range check.
 
 
 class Schedule:

@@ -441,7 +441,6 @@ module puck_cal #(
   logic [1:0]  which;                 // divisions: below L, above L, below H, above H
   logic [15:0] rem, low;
   logic [4:0]  count;
-  logic [15:0] q_below;
   logic signed [16:0] m_sum;
   logic [15:0] weight;
   logic [3:0]  weight_k;
@@ -461,36 +460,28 @@ module puck_cal #(
                                               : {numerator[2:0], 13'd0};
   assign trial = {rem, low[15]};
 
-  // one adder: the product's partial sum, or the trial subtraction (no borrow: it fits)
+  // One adder serves the product's partial sum and the divider's trial subtraction; in a
+  // subtraction sum[17] is the borrow.
   assign multiply = coef == C_MULTIPLY;
   assign operand_a = multiply ? 17'(rem) : (coef == C_DIVIDE) ? 17'(dividend_high) : trial;
   assign operand_b = multiply ? (low[0] ? 17'(weight) : 17'd0) : ~17'(divisor);
   assign sum = 18'(operand_a) + {!multiply, operand_b} + 18'(!multiply);
 
-  // edges of a point from its two quotients
-  logic signed [17:0] top, bottom, half_short, overlap, overlap_held, quotient_diff;
-  logic signed [17:0] centre_shift;
-  logic signed [15:0] offset_sum;
-  assign top = 18'(q_below);
-  assign bottom = 18'(low);
-  assign half_short = 18'(half);
-  assign overlap = top + bottom - (half_short <<< 1);
-  assign overlap_held = (overlap > (half_short <<< 1)) ? (half_short <<< 1) : overlap;
-  assign quotient_diff = (top - bottom) >>> 1;
-  assign centre_shift = (quotient_diff > half_short) ? half_short
-                      : (quotient_diff < -half_short) ? -half_short : quotient_diff;
-  assign offset_sum = 16'(offset[which[1]]) + 16'(centre_shift);
+  // a quotient is the distance from a window limit to the 50 % point, held to the window
+  logic [15:0]        twice_half, distance;
+  logic signed [15:0] offset_step;
+  assign twice_half = {1'b0, half, 1'b0};
+  assign distance = (low > twice_half) ? twice_half : low;
+  assign offset_step = which[0] ? -16'(distance >> 1) : 16'(distance >> 1);
 
-  // candidates after the phase
-  logic signed [17:0] e1_candidate, e1_step, e1_wide, m_wide;
-  logic signed [23:0] e3_candidate, e3_wide, m_long;
-  assign m_wide = 18'(m_sum);
-  assign m_long = 24'(m_sum);
-  assign e1_wide = 18'(e1_work);
-  assign e3_wide = 24'(e3_work);
-  assign e1_step = (m_wide >>> 1) - (m_wide >>> 3);
-  assign e1_candidate = e1_wide - e1_step;
-  assign e3_candidate = e3_wide - (m_long <<< 6);
+  // coefficient update on one adder: E1 - m/2, then + m/8; or E3 - 64 m
+  logic               update_second, update_negate;
+  logic signed [23:0] update_base, update_term, update_sum;
+  assign update_base = shifted ? 24'(e3_work) : 24'(e1_work);
+  assign update_term = shifted ? (24'(m_sum) <<< 6)
+                     : update_second ? (24'(m_sum) >>> 3) : (24'(m_sum) >>> 1);
+  assign update_negate = !update_second;
+  assign update_sum = update_base + (update_term ^ {24{update_negate}}) + 24'(update_negate);
 
   // the weight of index k enters slot 0 at the capture of decision k - 2 (u3 at D14)
   assign ring_write = (coef == C_WRITE)
@@ -504,7 +495,7 @@ module puck_cal #(
       rem <= '0;
       low <= '0;
       count <= '0;
-      q_below <= '0;
+      update_second <= 1'b0;
       m_sum <= '0;
       weight <= '0;
       weight_k <= '0;
@@ -517,7 +508,8 @@ module puck_cal #(
         C_IDLE:
           if (job_go) begin
             which <= 2'd0;
-            m_sum <= '0;
+            m_sum <= -(17'(half) <<< 2);
+            update_second <= 1'b0;
             coef <= C_DIVIDE;
           end
 
@@ -545,25 +537,26 @@ module puck_cal #(
           if (count == 5'd1) coef <= C_EDGE;
         end
         C_EDGE: begin
-          if (!which[0]) begin
-            q_below <= low;
-          end else begin
-            m_sum <= m_sum + 17'(overlap_held);
-            if (!shifted) offset[which[1]] <= 15'(offset_sum);
-          end
+          m_sum <= m_sum + 17'(distance);
+          if (!shifted) offset[which[1]] <= offset[which[1]] + 15'(offset_step);
           which <= which + 2'd1;
           if (which == 2'd3) coef <= C_UPDATE;
           else coef <= C_DIVIDE;
         end
 
-        // new coefficients
+        // new coefficients (the first phase only places the windows)
         C_UPDATE: begin
-          if (shifted)
-            e3_work <= (e3_candidate < 24'sd0) ? 12'd0
-                     : (e3_candidate > 24'sd2560) ? 12'd2560 : 12'(e3_candidate);
-          else if (phase != 3'd0)
-            e1_work <= 16'(e1_candidate);
-          coef <= C_WEIGHT;
+          if (shifted) begin
+            e3_work <= (update_sum < 24'sd0) ? 12'd0
+                     : (update_sum > 24'sd2560) ? 12'd2560 : 12'(update_sum);
+            coef <= C_WEIGHT;
+          end else if (phase != 3'd0) begin
+            e1_work <= 16'(update_sum);
+            update_second <= 1'b1;
+            if (update_second) coef <= C_WEIGHT;
+          end else begin
+            coef <= C_WEIGHT;
+          end
         end
 
         // weights u3 = E1, then u(k+1) = u(k) E1 / 2^16 rounded, each written into the ring
