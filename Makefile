@@ -13,13 +13,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all check test seq seq-check seq-tb layout layout-png conv-stream signoff pending corners clean
+.PHONY: all check test seq seq-check seq-tb layout layout-png conv-stream signoff cpu pending corners clean
 
 all: layout
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
 	@echo; cat build/signoff/puck.sim.conv/spec/table.md
 
-check: seq-check test seq-tb layout signoff pending
+check: seq-check test seq-tb layout signoff cpu pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -58,11 +58,14 @@ signoff:
 	  /usr/bin/time -f "== $$c: wall %e s, CPU %U s user + %S s system, summed over its runs" \
 	    $(SIGNOFF) run $$c; done
 
+cpu:
+	$(PYTHON) -m benches.cpu build/signoff/puck/spec
+
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
 corners:
-	@for b in offset decide loop startup gain power conv; do for c in tt ss ff; do \
+	@for b in offset decide loop startup gain power sample conv; do for c in tt ss ff; do \
 	  echo "== $$b $$c"; $(SIGNOFF) sim $(CONFIG) $$b --corner $$c || true; done; done
 
 clean:

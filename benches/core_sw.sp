@@ -23,19 +23,19 @@ vvinn vinn 0 dc 0.55
 vsump sump 0 dc 0.65
 vsumn sumn 0 dc 0.65
 
-* sA closed: tA tAb sA sAb fA fAb vA vAb aA aAb pA pAb mA mAb zA zAb, tB.., rst rstb cvin cvinb cout coutb
+* sA closed: tA tAb sA sAb fA fAb aA aAb pA pAb mA mAb zA zAb, tB.., rst rstb cvin cvinb cout coutb, clr..
 xs tap tan csap csan cfap cfan tbp tbn csbp csbn cfbp cfbn sump sumn outp outn vinp vinn cbp cbn refp refn vcm vcmi
-+ off on on off off on off on off on off on off on off on
++ off on on off off on off on off on off on off on
 + off on off on off on off on off on off on off on
-+ off on off on off on vdd 0 sw
++ off on off on off on vdd 0 off on off on sw
 xc tap tan csap csan cfap cfan tbp tbn csbp csbn cfbp cfbn 0 caparray
 imeas csap 0 dc 0
 
 * tA closed in a second copy, top plate at vcmi
 xs2 uap uan usap usan ufap ufan ubp ubn usbp usbn ufbp ufbn sump sumn outp outn vinp vinn cbp2 cbn2 refp refn vcm vcmi
-+ on off off on off on off on off on off on off on off on
++ on off off on off on off on off on off on off on
 + off on off on off on off on off on off on off on
-+ off on off on off on vdd 0 sw
++ off on off on off on vdd 0 off on off on sw
 xc2 uap uan usap usan ufap ufan ubp ubn usbp usbn ufbp ufbn 0 caparray
 imeas2 uap 0 dc 0
 

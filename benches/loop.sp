@@ -24,9 +24,11 @@ puck-loop loop: amplification-phase loop gain of the residue amplifier, differen
 * that of cells/puck_mdac.spice; the wiring is in the drawn blocks' extracted netlists.
 .subckt mdacload sump sumn outp outn vcm vcmi refp refn vdd vss
 Xcap tAp tAn csAp csAn cfAp cfAn tBp tBn csBp csBn cfBp cfBn vss caparray
-Xsw tAp tAn csAp csAn cfAp cfAn tBp tBn csBp csBn cfBp cfBn sump sumn outp outn vcm vcm cbp cbn refp refn vcm vcmi vss vdd vss vdd vdd vss vss vdd vdd vss vss vdd vss vdd vdd vss vdd vss vdd vss vdd vss vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vdd vss vdd vss sw
+Xsw tAp tAn csAp csAn cfAp cfAn tBp tBn csBp csBn cfBp cfBn sump sumn outp outn vcm vcm cbp cbn refp refn vcm vcmi vss vdd vss vdd vdd vss vdd vss vss vdd vss vdd vdd vss vdd vss vdd vss vdd vss vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vdd vss vdd vss vss vdd vss vdd sw
 XcmpH cbp cbn refp refn refp refn vcm vss vdd vss vss qh qhb vh vdd vss comp
 XcmpL cbp cbn refn refp refp refn vcm vss vdd vss vss ql qlb vl vdd vss comp
+Xinsa vcm vcm csAp csAn cfAp cfAn vss vdd vdd vss insw
+Xinsb vcm vcm csBp csBn cfBp cfBn vss vdd vdd vss insw
 XDvcmi vss vcmi vss vss sg13_lv_nmos w=40u l=4u ng=8
 .ends mdacload
 * ---- end of load ----

@@ -1,27 +1,7 @@
-* clkgen: switch controls, comparator sample/strobe and CMFB phases of puck-loop.
-* Static CMOS on sg13_lv devices; order of events and port order as in doc/phases.md.
-*
-* Timing after the rising clk edge (50 %), tt, from the private clkgen bench:
-*   clk --AOI21--> tX opens 0.42 ns; clk --NAND--> smp falls 0.07 ns before it (the sample)
-*   T1  bottom plates sX/fX/vA, cout/cvin open 0.31-0.39 ns after tX; stb falls (reset)
-*   T2  the amplifying set is released: aY, fY, pY/mY/zY open
-*   T3  rst closes >= 0.3 ns after the release (gap ~6.1 ns; ss 8.6, ff 4.6)
-*   T4  stb rises 1.3 ns after smp falls (strobe); the ph/in_sel latches open
-*   RC  latches close and rst opens (T6)
-*   T7  flip >= 0.3 ns after rst opens: aX, fX, tY, sY, fY, cout (cvin), smp close;
-*       pX/mX/zX close 0.4 ns after both valid, never before aX
-* A window signal is AND(early tap, NOT late tap): after a falling clk edge the early tap
-* falls first, so no window glitches at mid-cycle. The long part of the gap is one RC
-* (rppd, cap_cmim), +-21 % with the kit's passive corners; with the gates beside it the gap
-* moves -24 % (ff) / +42 % (ss, where the crossing inverter's threshold rises above vdd/2).
-* The latched ph and in_sel (phl, c0) change only while every switch they steer is held
-* open by a window, so a late ph cannot glitch a switch.
-* Decode (X amplifying, both valid high): pX = qH, mX = NOT qL AND NOT qH,
-* zX = qL AND NOT qH; mX also carries NOT qH so that pX and mX never close together.
-*
-* Gate library of this cell (cg_*): L = 0.13 um unless stated; stacked devices not upsized
-* beyond what the 50-100 ps edges into ~10 fF need.
+* clkgen: switch controls, comparator clocks and CMFB phases
 
+* Gate library (cg_*): L = 0.13 um unless stated; stacked devices are not upsized beyond what the
+* 50-100 ps edges into about 10 fF need.
 .subckt cg_inv a y vdd vss wn=0.3u wp=0.6u l=0.13u
 XMp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1
 XMn y a vss vss sg13_lv_nmos w={wn} l={l} ng=1
@@ -92,10 +72,27 @@ Xqb q qb vdd vss cg_inv wn=0.5u wp=1.0u
 Xi x xb vdd vss cg_inv wn=0.5u wp=1.0u
 .ends cg_pair
 
+* Strong pair for a wide switch (a high closes it): x on about 150 fF of NMOS gates, xb on about
+* 300 fF of PMOS gates, each one or two stages from a so that both edges stay near 0.1 ns.
+.subckt cg_drive a x xb vdd vss
+Xi a ab vdd vss cg_inv wn=0.8u wp=1.6u
+Xb a xb vdd vss cg_inv wn=4u wp=8u
+Xn ab x vdd vss cg_inv wn=2.5u wp=5u
+.ends cg_drive
+
 .subckt clkgen clk ph in_sel dh dl vh vl
 + tA tAb sA sAb fA fAb vA vAb aA aAb pA pAb mA mAb zA zAb
 + tB tBb sB sBb fB fBb aB aBb pB pBb mB mBb zB zBb
 + rst rstb cvin cvinb cout coutb smp smpb stb phi1 phi1b phi2 phi2b vdd vss
++ clrA clrAb clrB clrBb
+
+* Order after the rising clk edge (tt): tX opens 0.42 ns after it, smp falls 0.07 ns before tX;
+* T1 the sampling set's bottom plates, vin and the bus open; T2 the amplifying set is released;
+* T3 rst closes and the released set is cleared; T4 strobe, ph and in_sel latches open; T6 rst
+* opens and the clear ends; T7 the flip, and pX/mX/zX 0.4 ns after both valid. A window is
+* AND(early tap, NOT late tap): after a falling clk edge the early tap falls first, so no window
+* glitches at mid-cycle. The latched ph and in_sel (phl, c0) change only while every switch they
+* steer is held open by a window.
 
 * ---- delay line from clk: taps T1..T4 (inverter pairs), T6 (RC), T7
 Xc1 clk c1 vdd vss cg_inv wn=0.3u wp=0.6u
@@ -116,7 +113,9 @@ Xd4b d4a t4 vdd vss cg_inv wn=0.15u wp=0.3u l=0.4u
 Xd4c t4 t4b vdd vss cg_inv wn=0.15u wp=0.3u
 * The gap is one RC from T3: ~54 kohm rppd (206 squares) into 152 fF cap_cmim, tau ~8 ns,
 * crossed by an inverter. rppd and cmim are each +-10 % over the corners, where
-* an inverter chain of the same delay would move about 2x; few gates sit beside the RC.
+* an inverter chain of the same delay would move about 2x; few gates sit beside the RC. With
+* them the gap is 6.1 ns at tt, -24 % at ff and +42 % at ss, where the crossing inverter's
+* threshold rises above vdd/2.
 Xrcd t3b rcd vdd vss cg_inv wn=0.6u wp=1.2u           ; strong next to 54 kohm
 XR1 rcd rc vss rppd w=0.5e-6 l=103e-6
 XC1 rc vss cap_cmim w=10e-6 l=10e-6
@@ -187,8 +186,19 @@ XaBb aB aBb vdd vss cg_pair
 Xrb g c0 rstb vdd vss cg_nor2 wn=0.5u wp=1.6u
 Xr rstb rst vdd vss cg_inv wn=0.5u wp=1.0u
 
+* ---- clear of the released set in the gap window (also in cycle 0, for set A)
+* phl changes inside the gap, so the set that amplified is taken from ry, a copy of phl that
+* is held from T2 to the flip; ry = 1: A amplified and is cleared, ry = 0: B.
+Xlry phl s3 s3b ry ryb vdd vss cg_latch
+XkA t3b t6 ryb kA vdd vss cg_nor3
+XkAd kA clrA clrAb vdd vss cg_drive
+XkB t3b t6 ry kB vdd vss cg_nor3
+XkBd kB clrB clrBb vdd vss cg_drive
+
 * ---- DAC: gated by both valid and by aX (so after rst has opened); valid path is longer
 *      than the q path, so a q that settles with valid cannot glitch a DAC switch
+* pX = qH, mX = NOT qL AND NOT qH, zX = qL AND NOT qH: mX also carries NOT qH so that pX and mX
+* never close together
 Xv1 vh vl vn vdd vss cg_nand2
 Xv2 vn vv vdd vss cg_inv
 Xdh dh dhb vdd vss cg_inv

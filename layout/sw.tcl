@@ -18,20 +18,25 @@ set set_a {
     sAn  8 16 csAn outn sA sAb
     fAp  8 16 cfAp outp fA fAb
     fAn  8 16 cfAn outn fA fAb
-    vAsp 8 16 csAp vinp vA vAb
-    vAfp 8 16 cfAp vinp vA vAb
-    vAsn 8 16 csAn vinn vA vAb
-    vAfn 8 16 cfAn vinn vA vAb
     pAp  2 4  csAp refp pA pAb
     pAn  2 4  csAn refn pA pAb
     mAp  2 4  csAp refn mA mAb
     mAn  2 4  csAn refp mA mAb
     zAp  8 16 csAp vcm zA zAb
     zAn  8 16 csAn vcm zA zAb
+    kAt1 8 16 tAp tAn clrA clrAb
+    kAt2 4 8  tAp tAn clrA clrAb
+    kAs1 8 16 csAp csAn clrA clrAb
+    kAs2 8 16 csAp csAn clrA clrAb
+    kAs3 8 16 csAp csAn clrA clrAb
+    kAf1 8 16 cfAp cfAn clrA clrAb
+    kAf2 8 16 cfAp cfAn clrA clrAb
+    kAf3 8 16 cfAp cfAn clrA clrAb
 }
 set middle {
     rsp  2 4  sump vcmi rst rstb
     rsn  2 4  sumn vcmi rst rstb
+    rd   4 8  sump sumn rst rstb
     ro   8 16 outp outn rst rstb
     cvp  2 4  cbp vinp cvin cvinb
     cvn  2 4  cbn vinn cvin cvinb
@@ -47,16 +52,20 @@ set set_b {
     sBn  8 16 csBn outn sB sBb
     fBp  8 16 cfBp outp fB fBb
     fBn  8 16 cfBn outn fB fBb
-    vBsp 8 16 csBp vinp vss vdd
-    vBfp 8 16 cfBp vinp vss vdd
-    vBsn 8 16 csBn vinn vss vdd
-    vBfn 8 16 cfBn vinn vss vdd
     pBp  2 4  csBp refp pB pBb
     pBn  2 4  csBn refn pB pBb
     mBp  2 4  csBp refn mB mBb
     mBn  2 4  csBn refp mB mBb
     zBp  8 16 csBp vcm zB zBb
     zBn  8 16 csBn vcm zB zBb
+    kBt1 8 16 tBp tBn clrB clrBb
+    kBt2 4 8  tBp tBn clrB clrBb
+    kBs1 8 16 csBp csBn clrB clrBb
+    kBs2 8 16 csBp csBn clrB clrBb
+    kBs3 8 16 csBp csBn clrB clrBb
+    kBf1 8 16 cfBp cfBn clrB clrBb
+    kBf2 8 16 cfBp cfBn clrB clrBb
+    kBf3 8 16 cfBp cfBn clrB clrBb
 }
 
 # Mirror set B's order about the middle
@@ -69,8 +78,8 @@ set columns [concat $columns $reversed]
 set count [expr {[llength $columns] / 7}]
 set last_x [expr {($count - 1) * $pitch}]
 
-set gate_buses {tA sA fA vA aA pA mA zA rst cvin cout zB mB pB aB fB sB tB}
-set gateb_buses {tAb sAb fAb vAb aAb pAb mAb zAb rstb cvinb coutb zBb mBb pBb aBb fBb sBb tBb}
+set gate_buses {tA sA fA aA pA mA zA clrA rst cvin cout clrB zB mB pB aB fB sB tB}
+set gateb_buses {tAb sAb fAb aAb pAb mAb zAb clrAb rstb cvinb coutb clrBb zBb mBb pBb aBb fBb sBb tBb}
 set signal_buses {tAp tAn csAp csAn cfAp cfAn vinp vinn refp refn vcm vcmi sump sumn outp outn cbp cbn cfBn cfBp csBn csBp tBn tBp}
 
 # Heights: gate buses, tap, NMOS (gate pads below), PMOS (gate pads above), tap, buses
