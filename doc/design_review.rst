@@ -1,0 +1,209 @@
+Design review
+=============
+
+Each finding of the design reviews of puck-loop is listed below with the case that showed it, its
+severity, the fix (or the reason for none) and the run or test that covers it in this project.
+Results say whether they come from the schematic, an extracted layout or the model, and name the
+run that made them. A finding whose fix or run is not built yet stands in ``signoff/pending``.
+
+Severity: *high* breaks a binding row or the calibration; *medium* costs margin on a row or a
+budget; *low* affects a figure that no row judges.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, result
+   * - R1
+     - Comparator L made as comp H with refp/refn exchanged negates the shift too: shifted L trips
+       at −3Vref/8 instead of −Vref/8.
+     - high
+     - ``comp`` has a base pair (thp, thn) and a shift pair (shp, shn); L swaps only the base pair.
+     - ``offset`` prints the four signed trip points; project rows ``trip_h``, ``trip_hs``,
+       ``trip_l``, ``trip_ls``; ``tests/test_stage.py::test_thresholds_and_shift_r1``. Met: means
+       125.1, 187.3, −125.5, −63.2 mV over 30 mismatch samples (offset, tt, schematic).
+   * - R2
+     - Cycle 0 re-amplified set B's cycle-13 sample; charge on the summing node entered residue 1.
+     - high
+     - The amplifier's inputs are shorted to vcmi and its outputs together in every gap and
+       through cycle 0.
+     - ``conv`` converts levels whose second follows the first across the range (−0.44 V then
+       +0.44 V). At tt every level gives its ideal code (conv, schematic).
+   * - R3
+     - The cubic term can't be fitted from a gain bench near 0.
+     - high
+     - ``gain`` and ``conv`` sweep x over ±(3Vref/8 + 45 mV) at k = −1, 0, +1 on both sets.
+     - ``gain`` prints beta1, beta3, dac_eps per set; ``tests/test_stage.py::test_fit_recovers_known_cubic_r3``.
+   * - R4
+     - Margins were stated against ±Vref, wider than the output swing at ss.
+     - medium
+     - Linear swing at least ±0.26 V a side at ss; largest residue 0.41 V.
+     - ``gain`` prints ``largest_residue_v``; the swing at ss is open (see D4).
+   * - R5
+     - The stage equation had the DAC term off by a factor of 2.
+     - high
+     - Vres = [(Cs+Cf)·Vin − Cs·k·Vref]/Cf · 1/(1 + 1/(Aβ)).
+     - ``tests/test_stage.py::test_flip_around_dac_term_r5`` (Vin = 0.5 V, k = +1 gives G·0.25 V).
+       Passes.
+   * - R6
+     - An amplifier gain window of 28–40 dB is too wide for the 15 dB SNDR row.
+     - high
+     - A0 at most 36 dB at every corner, centred near 33–34 dB.
+     - ``loop`` prints a0_db: 32.9, 33.5, 32.0 dB at tt, ss, ff (schematic). The radix-2 SNDR
+       needs the model bench, which is not built yet.
+   * - R7
+     - Histogram extremes trimmed by a fixed count are biased by comparator noise.
+     - high
+     - Each decision point's code is taken at the 50 % crossing of its two sides.
+     - The estimator's tests with known η and noise (``tests/test_estimator.py``).
+   * - R8
+     - Settling at ss ignored the wcs capacitors and the cycle-0 overdrive.
+     - medium
+     - Resets make the start state fixed and the remainder a gain term.
+     - ``gain`` at ss with the nominal phase against a doubled phase: not built yet.
+   * - R9
+     - The DAC decode read latches that still held the previous decision.
+     - high
+     - DAC switches are gated by both comparators' ``valid``.
+     - ``decide`` (project row ≤ 5 ns): 1.21, 2.03, 0.84 ns at tt, ss, ff (schematic).
+   * - R10
+     - The SNDR rows rest on a model without set-to-set gain, memory or a cycle-1 term.
+     - high
+     - Per-set gains, a memory coefficient, a cycle-1 term; residues 1–3 within 0.5 mV.
+     - ``conv`` prints ``resid3_err_mv`` (project row ``resid3_agree``).
+   * - R11
+     - ``in_sel`` alone can't mark cycle 0: vin stayed on the buses through half of cycle 1.
+     - high
+     - The vin switch is in_sel AND set A sampling; A's output-tracking switches carry NOT in_sel.
+     - ``conv``: residue 1 agrees with the stage model within the resid3 row at tt.
+
+Cases of a later review
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, result
+   * - C1
+     - A power-up input that reaches no decision point (±50 mV) would load coefficients computed
+       from edges that don't exist.
+     - high
+     - Coefficients load only when both sides of every decision point hold a minimum count;
+       until then fixed defaults and ``cal_done`` low.
+     - The estimator's test with a ±50 mV input; the logic bench.
+   * - C2
+     - ``first`` did not say which decision is on dh/dl.
+     - high
+     - ``first`` is high throughout cycle 1; consumers capture dh/dl at the falling clk edge.
+     - The sequencer's Icarus bench; ``conv`` refuses a misaligned ``first``
+       (``tests/test_benches.py``).
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, result
+   * - D1
+     - The sampling set keeps about 5e-3 to 1.9e-2 of its previous charge at ss.
+     - high
+     - In the gap before a set samples, its top plates and both bottom plates are shorted side to
+       side (``clrA``, ``clrB`` from ``clkgen``); the summing nodes get a 4u/8u short on ``rst``.
+     - ``memory`` (project rows ``memory_residue``, ``memory_vin``, ``sum_reset``): two
+       conversions after previous conversions of −0.44 V and +0.44 V. At ss R1 carried 1.29e-3 of
+       the previous residue before the fix and 1.2e-4 after; the vin sample 4.2e-6 before and
+       2.2e-7 after; summing-node τ 0.575 of the gap before, 0.147 after (schematic, memory
+       bench). β at ff is 0.429 against 0.435 (open, ``signoff/pending``).
+   * - D2
+     - The plain input transmission gate gives THD −58 dBc near fs/2 at ss.
+     - high
+     - ``insw``: a 64u/64u transmission gate a bottom plate with its own drivers (a bootstrapped
+       gate would forward-bias the PMOS bulks at vdd); set B carries an identical copy held off.
+     - ``sample`` (project row ``input_thd`` ≤ −66 dBc): −72.1 dBc at ss with the extracted
+       capacitor array, against −56.7 dBc for the first cut's 8u/16u gate (schematic).
+   * - D3
+     - The ff common-mode error (+10.9 mV) comes from the CMFB refresh switches' injection.
+     - high
+     - The refresh capacitors doubled to 100 fF a side.
+     - ``startup`` at ff with the schematic cmfb: +10.6 mV or more with 50 fF, +7.0 mV with 100 fF
+       (schematic). The bias references' mismatch (≤ 3 mV sigma) is not run yet.
+   * - D4
+     - The swing margin is thinner than recorded and the sweep stops short of the largest residue.
+     - medium
+     - Sweep k = 0 over ±0.2325 V and k = ±1 to ±0.25 V, fit inside the measured swing.
+     - Not built yet: the sweep still covers ±0.2325 V at every k (``signoff/pending``).
+   * - D5
+     - Long transients stopped with 'timestep too small' and CI nearly filled its time.
+     - high
+     - NMOS gate decoupling on the references, stdcell drivers on the bench's logic inputs, a
+       clock wire load, a 1 TOhm shunt on every node, gear with a 0.5 ns step cap; power over one
+       conversion, start-up to 6 us, the staircase in four parallel runs (doc/design-notes.md).
+     - ``make check`` prints the run's wall time and summed CPU; ``make cpu`` tabulates each
+       bench and corner.
+   * - D6
+     - The review table was not where the specification keeps it.
+     - low
+     - This file.
+     - The file exists and names a run or test for each finding.
+   * - D7
+     - Open items carried reasons that were no longer true; a deck printed after a failed run.
+     - medium
+     - Each pending reason states the last whole run's figure or stop; decks check that the run
+       reached its end before printing.
+     - ``power`` and ``startup`` print nothing when their run ends early.
+   * - D8
+     - Code and documents did not follow the specification's style.
+     - low
+     - Files brought to it as they are touched.
+     - Reading a few files of each kind.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, result
+   * - V1
+     - A 240 CPU-minute budget can't hold the staircase.
+     - high
+     - 45 minutes on 8 cores, 360 CPU-minutes, 30 minutes a run; the staircase in parallel runs.
+     - ``make check`` prints wall time and summed CPU.
+   * - V2
+     - A memory of 2e-4 on residue samples can't be met at ss by switch sizing.
+     - high
+     - 2e-4 only on the cycle-0 vin sample, at most 1e-3 on residue samples.
+     - D1's run.
+   * - V3
+     - The revised sweep ran past the linear swing.
+     - medium
+     - Sweep to ±0.2325 V (k = 0) and ±0.25 V (k = ±1), fit inside the measured swing.
+     - ``gain``'s fit residual and largest residue.
+   * - V4
+     - The summing-node reset does not settle in the gap at ss.
+     - high
+     - Reset τ ≤ gap/5 at ss.
+     - D1's run, cycles 1 and 2 compared.

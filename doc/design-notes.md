@@ -164,10 +164,15 @@ name the run that made them; all are schematic simulations unless said otherwise
 
 ## Common mode
 
-- **At ff the output common mode settles 10.9 mV above 0.55 V** (startup bench, schematic), just
-  outside the startup row's 10 mV; 3.0 us to within 10 mV at ss. The switched-capacitor CMFB holds
-  the output at vcm only when the OTA's balance point is cmc = vbcm; at ff the tail halves' mirror
-  ratio moves it. Open (signoff/pending, `puck:spec:startup`).
+- **At ff the output common mode settled 10.9 mV above 0.55 V** (startup bench, schematic), just
+  outside the startup row's 10 mV. Cause: the CMFB's refresh switches. At ff vbcm is about 0.3 V,
+  so the PMOS of each switch on the cmc and vbcm side is off and its NMOS alone releases its
+  channel charge onto the 50 fF refresh capacitor twice a cycle. The test: the same run with the
+  refresh capacitors doubled to 100 fF gave +7.0 mV and settled in 2.43 us, where 50 fF stayed
+  +10.6 to +12.4 mV to the end (startup at ff, cmfb schematic, the other drawn blocks extracted,
+  gear with a 0.5 ns cap). Fix: 100 fF refresh capacitors (cells/cmfb.spice and its layout); the
+  rest of the offset is the tail mirror's balance point. The extracted cmfb with 50 fF already
+  read +5.1 mV at ff, because its plate parasitics share the injected charge.
 
 ## Loop bench
 
@@ -175,3 +180,131 @@ name the run that made them; all are schematic simulations unless said otherwise
   20 Ohm strap resistance of the top level (gmin and source stepping failed; no figure printed).
   The loop's load keeps the plain 1 pF at vcmi, which moves nothing in the small-signal loop; with it
   the bench gives 95.2 deg at tt (signoff sim, schematic).
+
+## Sampling set memory (sw, clkgen)
+
+- **A set kept a share of its last amplification in its next sample** (design review D1, V2).
+  The `memory` bench at ss measured 1.29e-3 of a set's previous voltage in R1 (0.93 mV for a
+  0.72 V change of the previous residue), against 1e-3. Cause: a set that starts to sample still
+  holds its residue on Cf and its DAC level on Cs, and that charge leaves through the tY gate and
+  the amplifier's closed-loop output resistance in the same cycle as the new sample settles. Fix:
+  in the gap before it samples, the set's top plates and both bottom plates are shorted side to
+  side (clrA, clrB from clkgen); 0.2 % of its voltage is left after 8 ns at ss, and R1's memory
+  is 1.2e-4 at ss and below 2e-6 at tt and ff. The vin sample already had only 4.2e-6 (the vin path settles
+  far inside the cycle), and the clear takes it below 1e-6.
+- **The summing-node reset left about half its difference in the gap at ss** (V4). The gap's
+  output short kicks the summing nodes (to 9.5 mV for a 4.3 mV start in the bench), and the 2u/4u
+  switches to vcmi then decay it with 4.8 ns in an 8.3 ns gap, so cycle 2 enters its
+  amplification with 9.4e-3 of R1 on the summing nodes while cycle 1 enters with none (a
+  1.5e-3 memory through Cp/Cf). Fix: a 4u/8u short between the summing nodes on `rst`; 1.28 ns
+  at ss (gap/6.8), and 5.8e-5 of R1 carried over.
+- **The clear cannot take its set from the latched ph.** `phl` changes inside the gap (the
+  latch window opens at T4), so a clear chosen by `phl` would switch sets halfway and clear the
+  set that holds the new sample. Fix: `ry`, a latch of `phl` closed from T2 to the flip.
+- **The top-plate short costs beta.** Any device on a set's top plates loads the summing node
+  while that set amplifies; the 12u/24u short adds 28 fF, the summing-node short 9 fF. Beta is
+  0.436 at tt and 0.457 at ss (0.443 and 0.464 before) but 0.429 at ff, where the present circuit
+  already measured 0.437 (summing node 258–261 fF at tt and ff, not the 0.2 pF of the plan). The
+  top short was cut from 16u/32u to 12u/24u, with the bottom shorts raised from 16u/32u to 24u/48u
+  (they load only the output and the references), to keep tt above 0.435. Open at ff.
+- **Runs of the memory bench stopped with 'timestep too small'.** At the ph node with 50 Ohm
+  sources straight onto clkgen; at dh_b, in_b and refp with the bench's logic through stdcell
+  buffers (as in mdac_sweep), the stops falling 9.9 ns after a rising edge at ss, just before the
+  gap's RC crossing, after a 2 ns step over the quiet part of the gap. Reference decoupling as in
+  puck_core made the tt run stop at refp instead. Fix in the bench: a breakpoint source that
+  keeps steps at 1 ns from 2 to 14 ns after each rising edge; the 2 ns cap and trtol 20 stay.
+
+## Input switch (insw)
+
+- **Wide single-finger devices read far weaker in the kit model.** A 32u/64u gate with
+  single-finger devices gave -39 dBc at ss, worse than the 8u/16u gate. A DC check at ss read
+  19 kOhm at 0.65 V (8u/16u: 1.7 kOhm), and a 64u single-finger PMOS read 1 MOhm against 0.44 kOhm
+  with ng=4. The fix is fingers of at most 8u (NMOS) and 16u (PMOS). Every wide device in the
+  project should be checked for the same effect.
+- **The first-sample step.** A sine source with a start delay held vin flat before the first
+  sample, so that sample had no lag and spread -63 dBc over every even bin. The fix is a running
+  sine with its phase set to zero at the first sample instant.
+- **Reading after vA opens.** The held value read 3 ns after the edge includes Cp x the top-plate
+  step, which grows with gate width. A 256u/512u gate read -54 dBc this way, with the top plates
+  kicked 230 to 315 mV from vcmi. The fix is to read when tA is open (10 % of vdd), before vA moves, and
+  print the step as `top_step_mv`.
+- **Why not bootstrapped.** The capacitor top and the gate reach vdd + vin, and a PMOS with its
+  bulk at vdd beside them forward-biases. The remedy would be a PMOS in its own n-well tied to the
+  capacitor top, which the block's bulk rule excludes. Without it, THD at ss follows the NMOS
+  width: -67.5, -72.6 and -75.5 dBc for 32u/64u, 64u/64u and 96u/96u gates (scratch runs read
+  3 ns after the edge).
+
+## Layout
+
+- **Generator gate pads at L = 0.13 um break Metal2 spacing.** With the default `viagate`, the
+  nmos/pmos generator puts a Metal2 pad on the gate contact only 0.119 um (corner to corner) from
+  the drain and source strips, which the kit's KLayout deck flags as M2.b. Fix: cmfb and sw draw
+  their 0.13 um devices with `viagate 0` and join the gates on Metal1. The longer OTA devices keep
+  Metal2 pads, which pass.
+- **Via4 cannot sit on a MIM's bottom plate.** Via4 must be 0.81 um from the MIM, and the plate
+  extends only 0.6 um. Fix: each unit reaches its Metal4 track through a Metal5 tab into a 3 um
+  channel between columns, and top plates leave on TopMetal2 straps. The channels and the dummy
+  ring make the array 21,681 um² against the architecture's 8,000 um² estimate.
+- **Cs/Cf differed by 0.085 % from wiring** in the array's first cut (tAn: Cf 6.18 fF of extra
+  coupling, Cs 5.33 fF). Causes: with rows Cs Cf Cf Cs, each top plate sat beside more Cf than Cs
+  plate edge. Also, both tracks of the two adjacent An columns shared the centre channel as Cf, and
+  the TopMetal2 straps covered the rows unevenly. Fix: Cs and Cf alternate down each column with
+  the mirror column flipped (the common centroid holds), every channel carries one Cs and one Cf
+  track, and the straps run over all four rows. The worst extracted error is now 0.056 % at ff,
+  close to the 0.06 % row.
+- **The sampling switch is 5.6 kOhm at ss** (core_sw, extracted), against the 1 kOhm budget; it
+  matches the schematic notes (about 9 kOhm estimated). A bootstrapped or larger switch is the
+  remedy. The row stays pending.
+- **Long buses in the switch block.** A first cut ran all 60 buses over the whole 87 um width
+  (1,593 fF of wiring). Trimming each bus to the columns that use it cut that to 885 fF. A tighter
+  floor plan (2-finger 16 um PMOS, set A and B buses split) would cut the summing-node and output
+  loads further.
+- **Area.** ota 1,839 um² and cmfb 1,341 um² (estimate 1,500 together), sw 5,973 um² (estimate
+  1,000). This is mostly the 2 um column pitch with a bus row per net.
+
+## Calibration engine and estimator
+
+- **eta3 is not observable at 2^17 conversions.** The first cut solved spans for beta1 and
+  beta3 together, and the span noise (0.4 mV per edge) moved beta3 by ten times its value and
+  eta1 with it. The overlap of the two states differs by the cubic term but also by their
+  different sensitivity to eta1, which makes the two-by-two solve ill-conditioned. Fix: eta3 is
+  held to its physical bounds and eta1 is fitted last for continuity of the code at the
+  operating points, which keeps the code error from eta3 below 0.31 LSB.
+- **Radix-2 start distorts the windows.** At eta1 = 1/2 the back end's own missing codes, several
+  mV wide, fall inside the first phase's 31 mV windows; the first phase then found overlaps of
+  the wrong sign. Fix: the estimate starts from eta1 = 17/32 (ports and codes stay radix 2).
+- **Short schedules restarted for ever.** At LOG_BLOCK 8 a window with a handful of counts gave a
+  saturated quotient that pushed eta1 out of range, and the restart never finished within the
+  testbench's limit. Fix: overlaps and centre shifts are held to their windows, the first phase
+  only places the windows, and a phase with too few reference counts is repeated, not the whole
+  estimate.
+- **Signed compare against an unsigned window.** `delta >= -22'(half)` compared unsigned, so every
+  conversion above the centre missed its window and the engine parted from the estimator. Fix:
+  the window limit is one signed subtraction and the bins are decided by sign and high bits.
+- **Ring order at reset.** The ring turns toward higher slots, so its resting order is u3, u15,
+  u14, .., u4; the first reset image put u4 after u3 and every weight was wrong until the first
+  reload.
+- **Flow hold slack under the derate.** With HOLD_SLACK_MARGIN 0.1 the flow's repair left 0.05 ns
+  at fast with the 5 % derate of the sign-off timing. Fix: margin 0.25 (0.138 ns after).
+- **Detailed routing.** The first cut (12,171 cells, 45 % utilisation) stayed above 2,000
+  violations an iteration. With the smaller engine, 30 % utilisation, density 0.45 and a site
+  of padding beside each cell the router went 1,538, 445, 299, 7, 0 (4 min 42 s on 2 cores);
+  an intermediate engine (6,642 cells in the flow) without the padding took 2,175, 905, 850,
+  13, 0 at about 2 min an iteration.
+
+## Model and logic testbench
+
+- **The two simulators read text differently.** Icarus's $sscanf returned 1 where Verilator
+  returned -1 on a short line, Icarus took "\r" as the letter r, and supports neither `inside` nor
+  getc. Fix: the parameter reader counts words by byte value and checks the number's characters
+  itself; the tests run the model in both.
+- **The engine emitted one code more than the record.** The testbench's wait for the last D14
+  edge could resume before the counting block at the same edge, so the sequencer was stopped one
+  edge late and the engine took the next conversion's D1 unrecorded. Fix: wait on the counter and
+  assert the sequencer's reset with a non-blocking assignment at that edge.
+- **Memory makes the residue chain chaotic.** With mu = 1.3e-2 a rounding difference of 1e-13 in
+  R13 returned, amplified by about mu G^13 / 2 per conversion, and the SV model and its Python
+  reference parted after a few conversions. The comparison test keeps mu at 2e-4 and mu_in at
+  1e-4, which still move the residues by far more than 1 uV.
+- **The sequencer never reset in the harness.** rst_n declared low at time 0 gives no negedge;
+  the harness now starts it high and pulls it low.

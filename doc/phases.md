@@ -34,13 +34,18 @@ exactly cycle 0. X is the set that sampled in the cycle before (it amplifies now
 | 1 | sample instant: X, the set that was sampling, opens its top plates; the comparators sample | `tX` ↓, `smp` ↓ |
 | 2 | X's bottom plates leave the output (or vin); the comparator bus opens | `sX`, `fX`, `vA` ↓, `cout`/`cvin` ↓ |
 | 3 | Y, the set that was amplifying, is released | `aY`, `fY`, `pY`/`mY`/`zY` ↓ |
-| 4 | the gap: amplifier inputs to vcmi, outputs shorted | `rst` ↑ |
+| 4 | the gap: amplifier inputs to vcmi and to each other, outputs shorted; Y's plates shorted side to side (top plates, Cs and Cf bottom plates) | `rst` ↑, `clrY` ↑ |
 | 5 | comparators strobe (their plates switched inside `comp` after `smp` fell) | `stb` ↑ |
-| 6 | gap ends | `rst` ↓ (not in cycle 0) |
+| 6 | Y's clear ends, then the gap ends | `clrY` ↓, `rst` ↓ (not in cycle 0) |
 | 7 | flip: X's top plates to the summing node, X's Cf to the output; Y starts sampling | `aX`, `fX`, `tY`, `sY`, `fY` ↑, `cout` ↑ (`cvin` in cycle 0), `smp` ↑ |
 | 8 | X's Cs joins refp/vcm/refn when both comparators say `valid` | `pX` or `mX` or `zX` ↑ |
 
-In cycle 0: `rst` stays high all cycle; B stays idle (`aB`, `pB`/`mB`/`zB`, `tB`, `sB`, `fB` low);
+Y is cleared in every gap, cycle 0 included (there Y = A, which amplified in cycle 13), so a set
+starts to sample with no differential charge of its last amplification. `clkgen` takes Y from a
+copy of the latched `ph` that is held from the release to the flip, because `phl` changes inside
+the gap.
+
+In cycle 0: `rst` stays high all cycle; B stays idle (`aB`, `pB`/`mB`/`zB`, `tB`, `sB`, `fB` low; `clrA` is high in the gap and `clrB` low);
 A samples vin (`tA`, `vA` high, `sA`, `fA` low); the bus carries vin (`cvin` high).
 
 `stb` is low (comparator reset) from just after the rising edge until the strobe, then high for the
@@ -72,13 +77,15 @@ comp     inp inn thp thn shp shn vcm sh smp smpb stb q qb valid vdd vss
 caparray tAp tAn csAp csAn cfAp cfAn tBp tBn csBp csBn cfBp cfBn vss
 sw       tAp tAn csAp csAn cfAp cfAn tBp tBn csBp csBn cfBp cfBn
          sump sumn outp outn vinp vinn cbp cbn refp refn vcm vcmi
-         tA tAb sA sAb fA fAb vA vAb aA aAb pA pAb mA mAb zA zAb
+         tA tAb sA sAb fA fAb aA aAb pA pAb mA mAb zA zAb
          tB tBb sB sBb fB fBb aB aBb pB pBb mB mBb zB zBb
-         rst rstb cvin cvinb cout coutb vdd vss
+         rst rstb cvin cvinb cout coutb vdd vss clrA clrAb clrB clrBb
+insw     vinp vinn csAp csAn cfAp cfAn vA vAb vdd vss
 clkgen   clk ph in_sel dh dl vh vl
          tA tAb sA sAb fA fAb vA vAb aA aAb pA pAb mA mAb zA zAb
          tB tBb sB sBb fB fBb aB aBb pB pBb mB mBb zB zBb
          rst rstb cvin cvinb cout coutb smp smpb stb phi1 phi1b phi2 phi2b vdd vss
+         clrA clrAb clrB clrBb
 puck_seq clk rst_n sh_req ph in_sel sh first VDD VSS      (stdcell netlist, generated)
 ```
 
