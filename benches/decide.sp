@@ -142,6 +142,6 @@ if ok = 1
 else
   echo "decide: a decision was wrong, a measure failed or the trip point lies outside its window"
 end
-rusage cputime
+rusage time
 .endc
 .end

@@ -263,6 +263,6 @@ if ok
 else
   echo "loop: the operating point or a measurement failed, no figures printed"
 end
-rusage cputime
+rusage time
 .endc
 .end

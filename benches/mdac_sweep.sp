@@ -49,6 +49,6 @@ run
 let outd = v(outp) - v(outn)
 let outc = (v(outp) + v(outn)) / 2
 wrdata sweep.dat outd outc
-rusage cputime
+rusage time
 .endc
 .end

@@ -43,8 +43,8 @@ XcmpL cbp cbn refn refp refp refn vcm 0 smp smpb stb ql qlb vlx vdd 0 comp
 .save v(outp) v(outn) v(xmdac.rst) v(xmdac.sump) v(xmdac.sumn)
 + v(xmdac.tap) v(xmdac.tan) v(xmdac.csap) v(xmdac.csan) v(xmdac.cfap) v(xmdac.cfan)
 + v(xmdac.tbp) v(xmdac.tbn) v(xmdac.csbp) v(xmdac.csbn) v(xmdac.cfbp) v(xmdac.cfbn)
-.option trtol=20
-.tran 2n {TSTOP}
+
+.tran 0.5n {TSTOP}
 .control
 run
 let outd = v(outp) - v(outn)
@@ -54,5 +54,6 @@ let rst = v(xmdac.rst)
 let heldA = (v(xmdac.csap) + v(xmdac.cfap) - v(xmdac.csan) - v(xmdac.cfan)) / 2 - v(xmdac.tap) + v(xmdac.tan)
 let heldB = (v(xmdac.csbp) + v(xmdac.cfbp) - v(xmdac.csbn) - v(xmdac.cfbn)) / 2 - v(xmdac.tbp) + v(xmdac.tbn)
 wrdata memory.dat outd sumd rst heldA heldB
+rusage time
 .endc
 .end

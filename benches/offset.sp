@@ -143,6 +143,6 @@ if ok = 1
 else
   echo "offset: a decision was invalid or a trip point lies outside its search window"
 end
-rusage cputime
+rusage time
 .endc
 .end

@@ -80,6 +80,6 @@ echo "power_uw = $&ptot"
 echo "analog_uw = $&pa_uw"
 echo "reference_uw = $&pref_uw"
 echo "stdcell_uw = $&pd"
-rusage cputime
+rusage time
 .endc
 .end

@@ -150,5 +150,6 @@ meas tran isw avg i(vddsw) from=$&tfirst to=$&tstop > meas.log
 let switch_uw = -1e6 * isw * vddv
 echo "top_step_mv = $&top_step_mv"
 echo "switch_uw = $&switch_uw"
+rusage time
 .endc
 .end

@@ -37,13 +37,13 @@ Cfirst first 0 5f
 * supplies and references ramp in 100 ns, so the run starts from the trivial all-zero point (the
 * operating point of clkgen at ss does not solve); bias and common mode settle within the first
 * 22 cycles (the startup bench shows a slower 1 us ramp).
-* step cap 0.5 ns
-.tran 0.5n {TSTOP}
+* step cap 0.25 ns
+.tran 0.25n {TSTOP}
 .control
 set num_threads=1
 run
 let outd = v(outp) - v(outn)
 wrdata staircase.dat outd v(dh) v(dl) v(first) v(xcore.sh)
-rusage cputime
+rusage time
 .endc
 .end

@@ -82,6 +82,6 @@ let cm_ripple_mv = emax * 1e3
 echo "settle_us = $&settle_us"
 echo "cm_err_mv = $&cm_err_mv"
 echo "cm_ripple_mv = $&cm_ripple_mv"
-rusage cputime
+rusage time
 .endc
 .end
