@@ -1,4 +1,4 @@
-"""CPU time of each bench and corner of a signoff run, from the ngspice logs it left."""
+"""Analysis time of each bench and corner of a signoff run, from the ngspice logs it left."""
 import re
 import sys
 from collections import defaultdict
@@ -15,10 +15,15 @@ def cpu_seconds(log):
 
 
 def table(spec_folder):
-    """{(bench, corner): (CPU seconds, runs)} over every *.log under spec_folder/BENCH/CORNER/."""
+    """{(bench, corner): (seconds, runs)} over every *.log under spec_folder/BENCH/CORNER/.
+
+    ngspice reports elapsed analysis time: on a machine shared by more runs than cores it exceeds
+    the CPU time.
+    """
     out = defaultdict(lambda: [0.0, 0])
     for log in sorted(Path(spec_folder).glob("*/*/**/*.log")):
         bench, corner = log.relative_to(spec_folder).parts[:2]
+        corner = corner.split("_sample_")[0] + " samples" if "_sample_" in corner else corner
         seconds = cpu_seconds(log)
         if seconds is not None:
             out[(bench, corner)][0] += seconds
@@ -31,8 +36,8 @@ def main():
         sys.exit("usage: python3 -m benches.cpu build/signoff/NAME/spec")
     rows = table(sys.argv[1])
     if not rows:
-        sys.exit(f"no ngspice CPU time found under {sys.argv[1]}")
-    print("| bench | corner | ngspice runs | CPU minutes |")
+        sys.exit(f"no ngspice analysis time found under {sys.argv[1]}")
+    print("| bench | corner | ngspice runs | analysis minutes (elapsed) |")
     print("|---|---|---|---|")
     for (bench, corner), (seconds, runs) in sorted(rows.items()):
         print(f"| {bench} | {corner} | {runs} | {seconds / 60:.1f} |")

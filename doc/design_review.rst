@@ -35,7 +35,7 @@ Review of the plan
      - The amplifier's inputs are shorted to vcmi and its outputs together in every gap and
        through cycle 0.
      - ``conv`` converts levels whose second follows the first across the range (−0.44 V then
-       +0.44 V). At tt every level gives its ideal code (conv, schematic).
+       +0.44 V). Codes within 1 LSB of the ideal ones at tt (conv, extracted core).
    * - R3
      - The cubic term can't be fitted from a gain bench near 0.
      - high
@@ -154,8 +154,9 @@ Review of the first cut
      - Long transients stopped with 'timestep too small' and CI nearly filled its time.
      - high
      - NMOS gate decoupling on the references, stdcell drivers on the bench's logic inputs, a
-       clock wire load, a 1 TOhm shunt on every node, gear with a 0.5 ns step cap; power over one
-       conversion, start-up to 6 us, the staircase in four parallel runs (doc/design-notes.md).
+       clock wire load, a 1 TOhm shunt on every node, gear with a 0.5 ns step cap (0.25 ns for the
+       staircase); power over one conversion, start-up to 6 us, the staircase in four parallel
+       runs that stop together when one fails (doc/design-notes.md).
      - ``make check`` prints the run's wall time and summed CPU; ``make cpu`` tabulates each
        bench and corner.
    * - D6

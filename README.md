@@ -30,7 +30,64 @@ corrected with it. Full scale is 1 V peak-to-peak differential with a 0.5 V refe
 
 ## Results
 
-RESULTS_TABLE
+The figures come from `signoff run signoff/puck.toml` and `signoff run signoff/core.toml` of
+2026-12-21 (`.ci/run` on a clean clone). The four drawn blocks (`ota`, `cmfb`, `sw`, `caparray`) are simulated from
+their extracted layouts (capacitance only); `bias`, `comp`, `insw`, `clkgen` and the stdcells from
+their schematics. No figure below comes from the model, whose bench is not built yet. Corners: tt
+1.2 V 27 C; ss 1.08 V −20 C, wcs passives; ff 1.32 V 85 C, bcs passives. The comparator's noise is
+a .noise estimate (0.53–0.58 mV rms at tt).
+
+### Transistor rows (extracted core)
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| stage gain, sets A and B (`gain`) | 1.80–1.99 | 1.877, 1.875 | 1.875, 1.860 | 1.862, 1.861 | met |
+| loop phase margin (`loop`) | ≥ 60 deg | 94.8 | 106.7 | 94.6 | met |
+| CMFB phase margin (`loop`) | ≥ 45 deg | 90.2 | 100.0 | 90.6 | met |
+| start-up to ±10 mV common mode (`startup`) | ≤ 10 us | 2.14 | 2.43 | 2.43 | met |
+| power, analog and clock generator (`power`) | ≤ 100 uW (stretch 60) | 50.1 | – | – | met |
+| comparator offset sigma, 30 samples (`offset`) | ≤ 15 mV | 7.2 | – | – | met |
+| trip points H, H shifted, L, L shifted, means of 30 (`offset`) | ±45 mV of ±Vref/4, +3Vref/8, −Vref/8 | 125.1, 187.3, −125.5, −63.2 mV | – | – | met |
+| comparator decision, 1 mV overdrive (`decide`) | ≤ 5 ns | 1.21 | 2.03 | 0.84 | met |
+| input sampling THD, −1 dBFS at 121 kHz (`sample`) | ≤ −66 dBc | −95.1 | −72.1 | −95.0 | met |
+| staircase codes against the ideal codes (`conv`, tt) | ≤ 2 LSB | 1 | – | – | met |
+| staircase codes against the stage model's (`conv`) | ≤ 2 LSB | 1 | 1 | 2 | met |
+| residue 1 against the stage model (`conv`) | ≤ 3 mV | 1.04 | 1.15 | 3.06 | open |
+| residues 1–3 against the stage model (`conv`, project row) | ≤ 0.5 mV | 1.04 | 4.16 | 3.06 | open |
+| memory of the previous residue (`memory`, project row) | ≤ 1e-3 | 1.49e-3 | 3.6e-4 | 1.63e-3 | open |
+| memory in the vin sample (`memory`, project row) | ≤ 2e-4 | 5.0e-4 | 3.4e-4 | 5.5e-4 | open |
+| summing-node reset τ over the gap (`memory`, project row) | ≤ 0.2 | 0.59 | 0.78 | 0.39 | open |
+| SNDR after calibration, radix-2 gain, settling (`model`) | ≥ 56 dB, ≥ 15 dB, ≤ 1 dB | | | | open: no model bench |
+
+### Drawn blocks (`signoff/core.toml`, extracted)
+
+| check or row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| DRC (KLayout deck), LVS (Magic, Netgen) | 0 errors, match | caparray, ota, cmfb, sw: 0 errors, match | | | met |
+| OTA open-loop gain (`core_ota`) | 28–36 dB | 32.9 | 33.5 | 32.1 | met |
+| OTA input-device gm (`core_ota`) | ≥ 210 uS | 255.5 | 288.9 | 226.7 | met |
+| Cs/Cf error, wiring included (`core_caparray`) | ≤ 0.06 % | 0.050 | 0.046 | 0.056 | met |
+| set-to-set gain difference (`core_caparray`) | ≤ 0.08 % | 0.012 | 0.011 | 0.014 | met |
+| σ(Cs/Cf), σ(set to set), 30 samples | ≤ 0.06 %, ≤ 0.08 % | 0.052, 0.039 | – | – | met |
+| CMFB common-mode error (`core_cmfb`) | ≤ 10 mV | 0.44 | 0.83 | 0.81 | met |
+| sampling switch sA at 0.55 V (`core_sw`) | ≤ 1 kOhm | 0.42 | 5.61 | 0.17 | open |
+
+### Logic (model and stdcells)
+
+| row | limit | figure | status |
+|---|---|---|---|
+| Verilator and Icarus testbench failures (`logic`) | 0 | 0, 0 | met |
+| unknown outputs after reset, Icarus (`logic`) | 0 | 0 | met |
+| engine against the fixed-point estimator, streams differing (`logic`) | 0 | 0 of 12 | met |
+| routed violations, setup and hold slack at slow and fast with 5 % derate (`flow`) | 0, ≥ 0, ≥ 0 | 0, 116.71 ns, 0.138 ns | met |
+
+The engine is 4,327 sg13g2 cells (609 flip-flops). After a calibration on the model its codes lie
+within 2 LSB (worst) and 0.33–0.47 LSB rms of the ideal ones at the tt, ss and ff parameter files
+(model, logic bench).
+
+The sign-off run took 53 minutes of wall time and 404 CPU-minutes of CPU summed over its runs on 8 cores
+(budget 45 minutes and 360 CPU-minutes; the specification's 30-minute aim is open). `signoff/pending`
+lists every open row, part and budget with its reason.
 
 ## Set-up and use
 

@@ -145,11 +145,32 @@ name the run that made them; all are schematic simulations unless said otherwise
     whole core at tt, against 1.2 with the 0.5 ns cap, but with it the startup deck at ff
     stopped at 1.57 and 5.57 us and a staircase run at ss at 5.58 us, even with the shunt; a
     10 GOhm shunt moved those stops without removing them. Backward Euler (maxord = 1) ran the
-    reproducers through at 2.8 times the cost. Every long deck keeps gear with a 0.5 ns cap.
+    reproducers through at 2.8 times the cost. With a 0.5 ns cap every deck ran through except
+    two staircase runs (tt at 6.00 us, node refn; ff at 6.29 us, node refp) in the first whole
+    run; with a 0.25 ns cap both ran to their ends (conv at tt and ff, 80 CPU-minutes each).
+    The staircase deck keeps 0.25 ns, every other long deck 0.5 ns, and the memory bench, which
+    stopped at ss with a 2 ns cap and a 1 ns grid after each edge, also 0.5 ns.
   - A stop at ff was traced to the instant when the clock buffer's input inverter begins to
     switch (0.3 ns into the edge; the last accepted point was accepted, and no step from it
     converged down to 2.5e-21 s). Ideal resistors in place of the three rppd resistors did not
     move it, so the resistor model is not the cause.
+
+- **CPU of the whole run.** `.ci/run` on a clean clone (2026-12-21) took 54 minutes; `signoff run
+  signoff/puck.toml` 53 minutes wall and 404 CPU-minutes summed over its runs on 8 cores, against
+  a budget of 45 minutes and 360 CPU-minutes (signoff/pending: `ci-time`); core.toml 32 s. The
+  signoff queue ran up to 20 ngspice runs at once on the 8 cores, so ngspice's own analysis
+  times (`make cpu`) are elapsed times about twice the CPU. Measured alone or lightly shared,
+  one thread each:
+
+  | bench | tt | ss | ff | what runs |
+  |---|---|---|---|---|
+  | conv (4 staircase runs at 0.25 ns, 1 sweep) | 80 | about 85 | 81 | CPU-minutes; the longest run about 22 minutes wall |
+  | gain (1 sweep, 16 us of the MDAC) | 10 | 10 | 10 | |
+  | memory (2 runs) | | 9.5 | | |
+  | startup (6 us) | about 6 | about 6 | about 7 | |
+  | power (6.3 us) | about 7 | | | |
+  | offset (30 samples), decide, loop, sample | about 14, 1, 1, 1 | | | |
+  | logic, flow (no corners) | 2, 12 | | | |
 
 ## Measurement
 
