@@ -106,7 +106,7 @@ and runs `make check`. Other targets:
 | `make seq` | re-synthesises the sequencer and rewrites `cells/puck_seq.spice` (generated) |
 | `make conv-stream` | runs `conv` at tt and records its decisions in `tests/cases/conv_tt_stream.txt` for the logic bench's replay (generated) |
 | `make corners` | runs every bench at tt, ss and ff one after another |
-| `make cpu` | tabulates the CPU time of each bench and corner of the last `signoff run` |
+| `make cpu` | tabulates ngspice's analysis time (elapsed) of each bench and corner of the last `signoff run` |
 
 The project needs the sign-off command **`signoff`** (installed on this kind of machine; `signoff
 help`). `make check` runs `signoff run` whole on each configuration in `signoff/` and prints the wall

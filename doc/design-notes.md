@@ -100,7 +100,7 @@ name the run that made them; all are schematic simulations unless said otherwise
   switching edges (next note), so reltol is back at 1e-4. What remains is the cost per time point
   (about 30 ms for 580 PSP devices), which the comparators (2 × 103 devices), clkgen (244) and the
   sequencer's stdcells (306) dominate. Open: the conv bench takes far more than its 10-minute
-  budget at one corner (signoff/pending: `conv-runtime`).
+  budget at one corner (now split and shortened, see below).
 - **Long transients stopped with 'timestep too small'** at switching edges (nodes `ph`, `refp`,
   `dh` named by ngspice), at tt and ss: the gain sweep at 10 us (20 ns cap, reltol 1e-3), at 4.0 us
   at ss and 2.15 us at ss (5 ns cap); the staircase 6 ns after its first clock edge (5 ns cap, reltol
@@ -117,7 +117,7 @@ name the run that made them; all are schematic simulations unless said otherwise
   stopped at 36 ns. The trapezoidal method with a 2 ns cap still stopped in whole runs (the gain
   sweep at tt, ss and ff; startup at ff), while gear with a 0.5 ns cap has not stopped in any run
   so far: every long transient deck (sweep, staircase, power, startup) uses it. It is also the
-  slowest setting tried, which is what makes conv so long (signoff/pending: `conv-runtime`).
+  slowest setting tried, which is what made conv so long.
 - **Whole-converter and sweep runs still stopped with gear and a 0.5 ns cap** (power at tt,
   12.3 us, node refp; startup at tt, 8.7 us, refn; a staircase at ss, 4.86 us, clk; the sweep at
   ff, 14.1 us, dh; schematic runs of the first cut). Every stop sits 0.3 to 0.45 ns into a clock
