@@ -33,7 +33,8 @@ corrected with it. Full scale is 1 V peak-to-peak differential with a 0.5 V refe
 The figures come from `signoff run signoff/puck.toml` and `signoff run signoff/core.toml` of
 2026-12-21 (`.ci/run` on a clean clone). The four drawn blocks (`ota`, `cmfb`, `sw`, `caparray`) are simulated from
 their extracted layouts (capacitance only); `bias`, `comp`, `insw`, `clkgen` and the stdcells from
-their schematics. No figure below comes from the model, whose bench is not built yet. Corners: tt
+their schematics. The logic rows run the engine on the real-number model; no transistor row
+comes from the model, and the model bench for the SNDR rows is not built yet. Corners: tt
 1.2 V 27 C; ss 1.08 V −20 C, wcs passives; ff 1.32 V 85 C, bcs passives. The comparator's noise is
 a .noise estimate (0.53–0.58 mV rms at tt).
 
