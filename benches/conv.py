@@ -2,8 +2,8 @@
 
 1. The MDAC's large-signal sweep at the same corner (benches/sweep.py) gives each set's beta1,
    beta3, eps and offset, and from their mean the coefficients eta1, eta3 (model/stage.py).
-2. puck_core converts the staircase: odd levels with D1 shifted, levels ordered so that extremes
-   follow each other (design review R2). Decisions are read from dh/dl at each falling clk edge
+2. puck_core converts the staircase in four runs of two levels, the second of each with D1
+   shifted and across the range from the first (design review R2). Decisions are read from dh/dl at each falling clk edge
    (doc/phases.md), aligned by `first`; residues from the output at each sample instant.
 3. Codes are rebuilt with eta1, eta3 and compared with the ideal codes (max_err_lsb), with the
    stage model's codes for the same inputs (code_err_lsb), and each cycle's residue with the stage
@@ -53,16 +53,23 @@ def stimuli(vdd, levels):
         f"Vinn vinn_s 0 pwl({sim.pwl(fix(vinn))})",
     ]
     tstop = t_conv[-1] + 0.5 * T + 10e-9
-    return ("\n".join("\n+ ".join(sim.wrap(ln)) for ln in lines) + "\n", tstop, convs, t_conv)
+    return sim.source_text(lines), tstop, convs, t_conv
+
+
+def falling_edges(t_start):
+    """The falling clk edges at which D1..D14 of the conversion at t_start are captured."""
+    return t_start + (np.arange(1, NCYC + 1) + 0.5) * T      # cycles 1..13, then next cycle 0
+
+
+def logic_at(wave, name, times, vdd):
+    """A logic waveform's level (True above vdd/2) at the given times."""
+    return sim.at((wave["time"], wave[name]), times) > vdd / 2
 
 
 def decisions(wave, t_start, vdd):
     """D1..D14 of the conversion starting at t_start, from dh/dl at the falling edges."""
-    half = vdd / 2
-    t_fall = t_start + (np.arange(1, NCYC + 1) + 0.5) * T      # cycles 1..13, then next cycle 0
-    dh = sim.at((wave["time"], wave["dh"]), t_fall) > half
-    dl = sim.at((wave["time"], wave["dl"]), t_fall) > half
-    first = sim.at((wave["time"], wave["first"]), t_fall) > half
+    t_fall = falling_edges(t_start)
+    dh, dl, first = (logic_at(wave, name, t_fall, vdd) for name in ("dh", "dl", "first"))
     if not first[0] or first[1:].any():
         raise sim.SimError(f"`first` is not high in cycle 1 alone of the conversion at "
                            f"{t_start * 1e6:.3f} us: {first.astype(int).tolist()}")
@@ -85,15 +92,10 @@ def stream_lines(wave, t_start, vdd):
     `sh` falls at the very edge that captures D1, so it is read 2 ns before that edge, where a
     flip-flop on that edge sees it.
     """
-    half = vdd / 2
-    t_fall = t_start + (np.arange(1, NCYC + 1) + 0.5) * T
-    decisions(wave, t_start, vdd)
-    dh = sim.at((wave["time"], wave["dh"]), t_fall) > half
-    dl = sim.at((wave["time"], wave["dl"]), t_fall) > half
-    first = sim.at((wave["time"], wave["first"]), t_fall) > half
-    sh = sim.at((wave["time"], wave["sh"]), t_fall - 2e-9) > half
-    return [f"{int(h)} {int(lo)} {int(f)} {int(s) if i == 0 else 0}"
-            for i, (h, lo, f, s) in enumerate(zip(dh, dl, first, sh))]
+    d = decisions(wave, t_start, vdd)
+    sh = logic_at(wave, "sh", falling_edges(t_start)[0] - 2e-9, vdd)[0]
+    return [f"{int(k == 1)} {int(k != -1)} {int(i == 0)} {int(sh) if i == 0 else 0}"
+            for i, k in enumerate(d)]
 
 
 def residues(wave, t_start):

@@ -1,7 +1,7 @@
 """memory bench: the previous charge left in a capacitor set's next sample."""
 import numpy as np
 
-from benches import sim
+from benches import sim, sweep
 
 T = sim.T_CLK
 VREF = 0.5
@@ -44,10 +44,6 @@ def stimuli(cycles, vdd):
     in_sel_pts = sim.digital(first[1:] + [0], vdd, t0=0.5 * T, start=0)
     dh = [1 if c[2] == 1 else 0 for c in sched]
     dl = [0 if c[2] == -1 else 1 for c in sched]
-    vpts = [(0.0, 0.0), (sim.RAMP, vdd)]
-    for c in range(1, len(sched)):
-        t = c * T
-        vpts += [(t + 0.5e-9, vdd), (t + 1.5e-9, 0.0), (t + 3.5e-9, 0.0), (t + 4.5e-9, vdd)]
     vinp, vinn = [(0.0, 0.0), (sim.RAMP, 0.55)], [(0.0, 0.0), (sim.RAMP, 0.55)]
     for c in range(1, len(sched)):
         if sched[c][1]:
@@ -55,31 +51,17 @@ def stimuli(cycles, vdd):
             vin = sched[c][3]
             vinp += [(t, vinp[-1][1]), (t + sim.EDGE, 0.55 + vin / 2)]
             vinn += [(t, vinn[-1][1]), (t + sim.EDGE, 0.55 - vin / 2)]
-    # Steps of at most 1 ns from 2 to 14 ns after each rising edge, through the gap and the flip.
-    # With the 2 ns cap alone, runs at ss stopped with 'timestep too small' at the gap's RC
-    # crossing, which came after a long quiet step.
+    # Breakpoints every 1 ns from 2 to 14 ns after each rising edge. They were added when the
+    # deck had a 2 ns cap, with which runs at ss stopped at the gap's RC crossing; under today's
+    # 0.5 ns cap they only add time points.
     grid = [(0.0, 0.0)]
     for c in range(1, len(sched)):
         grid += [(c * T + k * 1e-9, float(k % 2)) for k in range(2, 15)]
-    lines = [
-        f"Vclk clk_s 0 pulse(0 {vdd} {T} {sim.EDGE} {sim.EDGE} {T / 2 - sim.EDGE} {T})",
-        f"Vph ph_s 0 pwl({sim.digital(ph, vdd, delay=0.3e-9)})",
-        "Rph ph_s ph_b 50",
-        f"Vin in_s 0 pwl({in_sel_pts})",
-        "Rin in_s in_b 50",
-        f"Vdh dh_s 0 pwl({sim.digital(dh, vdd, delay=3e-9)})",
-        "Rdh dh_s dh_b 50",
-        f"Vdl dl_s 0 pwl({sim.digital(dl, vdd, delay=3e-9)})",
-        "Rdl dl_s dl_b 50",
-        f"Vvh vh_s 0 pwl({sim.pwl(vpts)})",
-        "Rvh vh_s vh_b 50",
-        "Rvl vh_s vl_b 50",
-        f"Vinp vinp_s 0 pwl({sim.pwl(sim.dedupe(vinp))})",
-        f"Vinn vinn_s 0 pwl({sim.pwl(sim.dedupe(vinn))})",
+    lines = sweep.mdac_sources(ph, in_sel_pts, dh, dl, vinp, vinn, vdd) + [
         f"Vgrid grid 0 pwl({sim.pwl(grid)})",
         "Rgrid grid 0 1meg",
     ]
-    return "\n".join("\n+ ".join(sim.wrap(ln)) for ln in lines) + "\n"
+    return sim.source_text(lines)
 
 
 def crossing(time, values, level, after, rising):

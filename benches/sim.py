@@ -189,6 +189,11 @@ def wrap(line, width=200):
     return out
 
 
+def source_text(lines):
+    """Source lines as deck text, long lines cut for ngspice's '+' continuation."""
+    return "\n".join("\n+ ".join(wrap(ln)) for ln in lines) + "\n"
+
+
 def bench_main(name, main):
     """Run a command bench's main(); a failed simulation or measurement exits non-zero."""
     try:

@@ -25,6 +25,35 @@ def plan(npoints=5):
     return groups
 
 
+def mdac_sources(ph, in_sel_pts, dh, dl, vinp, vinn, vdd):
+    """Source lines of an MDAC bench: the clock (first rising edge at T), ph, in_sel, the
+    decisions and both comparators' valid, each cycle's level through 50 Ohm, and the input.
+
+    ph, dh, dl: one level a cycle; in_sel_pts: its PWL; vinp, vinn: (time, volts) points.
+    A decision is valid from 3 ns after its rising edge; valid is low 0.5 to 3.5 ns.
+    """
+    vpts = [(0.0, 0.0), (sim.RAMP, vdd)]
+    for c in range(1, len(ph)):
+        t = c * T
+        vpts += [(t + 0.5e-9, vdd), (t + 1.5e-9, 0.0), (t + 3.5e-9, 0.0), (t + 4.5e-9, vdd)]
+    return [
+        f"Vclk clk_s 0 pulse(0 {vdd} {T} {sim.EDGE} {sim.EDGE} {T / 2 - sim.EDGE} {T})",
+        f"Vph ph_s 0 pwl({sim.digital(ph, vdd, delay=0.3e-9)})",
+        "Rph ph_s ph_b 50",
+        f"Vin in_s 0 pwl({in_sel_pts})",
+        "Rin in_s in_b 50",
+        f"Vdh dh_s 0 pwl({sim.digital(dh, vdd, delay=3e-9)})",
+        "Rdh dh_s dh_b 50",
+        f"Vdl dl_s 0 pwl({sim.digital(dl, vdd, delay=3e-9)})",
+        "Rdl dl_s dl_b 50",
+        f"Vvh vh_s 0 pwl({sim.pwl(vpts)})",
+        "Rvh vh_s vh_b 50",
+        "Rvl vh_s vl_b 50",
+        f"Vinp vinp_s 0 pwl({sim.pwl(sim.dedupe(vinp))})",
+        f"Vinn vinn_s 0 pwl({sim.pwl(sim.dedupe(vinn))})",
+    ]
+
+
 def stimuli(groups, vdd):
     """The bench's sources: input, ph, in_sel and the comparator decisions, with real edges."""
     warm = [(0.0, 0, 0)] * WARMUP_GROUPS
@@ -42,35 +71,15 @@ def stimuli(groups, vdd):
         for k in (0, k1, k2):
             dh.append(1 if k == 1 else 0)
             dl.append(0 if k == -1 else 1)
-    vpts = [(0.0, 0.0), (sim.RAMP, vdd)]
-    for c in range(1, ncyc):
-        t = c * T
-        vpts += [(t + 0.5e-9, vdd), (t + 1.5e-9, 0.0), (t + 3.5e-9, 0.0), (t + 4.5e-9, vdd)]
     vinp, vinn = [(0.0, 0.0), (sim.RAMP, 0.55)], [(0.0, 0.0), (sim.RAMP, 0.55)]
     for g, (vin, _, _) in enumerate(allg):
         t = (3 * g - 1.5) * T if g else 0.0            # change in the middle of the cycle before
         t = max(t, 2 * sim.RAMP)
         vinp += [(t, vinp[-1][1]), (t + sim.EDGE, 0.55 + vin / 2)]
         vinn += [(t, vinn[-1][1]), (t + sim.EDGE, 0.55 - vin / 2)]
-    lines = [
-        # the first rising edge is at T (cycle 1): cycle 0 is the supply's ramp
-        f"Vclk clk_s 0 pulse(0 {vdd} {T} {sim.EDGE} {sim.EDGE} {T / 2 - sim.EDGE} {T})",
-        f"Vph ph_s 0 pwl({sim.digital(ph, vdd, delay=0.3e-9)})",
-        "Rph ph_s ph_b 50",
-        f"Vin in_s 0 pwl({in_sel_pts})",
-        "Rin in_s in_b 50",
-        f"Vdh dh_s 0 pwl({sim.digital(dh, vdd, delay=3e-9)})",
-        "Rdh dh_s dh_b 50",
-        f"Vdl dl_s 0 pwl({sim.digital(dl, vdd, delay=3e-9)})",
-        "Rdl dl_s dl_b 50",
-        f"Vvh vh_s 0 pwl({sim.pwl(vpts)})",
-        "Rvh vh_s vh_b 50",
-        "Rvl vh_s vl_b 50",
-        f"Vinp vinp_s 0 pwl({sim.pwl(sim.dedupe(vinp))})",
-        f"Vinn vinn_s 0 pwl({sim.pwl(sim.dedupe(vinn))})",
-    ]
+    lines = mdac_sources(ph, in_sel_pts, dh, dl, vinp, vinn, vdd)
     tstop = ncyc * T + 2e-9
-    return "\n".join("\n+ ".join(sim.wrap(ln)) for ln in lines) + "\n", tstop, len(warm)
+    return sim.source_text(lines), tstop, len(warm)
 
 
 def samples(groups, nwarm, wave):
