@@ -9,7 +9,7 @@ CELLS = caparray ota cmfb sw
 all: $(CELLS:%=$(OUT)/%.gds)
 
 # Magic carries on after a script error, so the log is checked for one and for the DRC line.
-$(OUT)/%.gds: %.tcl
+$(OUT)/%.gds: %.tcl paint.tcl
 	@mkdir -p $(OUT)
 	@rm -f $@
 	@echo "layout: $*"

@@ -91,22 +91,7 @@ set y_ntap [expr {$y_pmos_top + 1.0}]
 set y_gateb_bus [expr {$y_ntap + 1.0}]
 set y_signal_bus [expr {$y_gateb_bus + [llength $gateb_buses] * $bus_step + 0.4}]
 
-proc snap {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
-    paint $layer
-}
-
-proc via {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-proc pin {name layer x y} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 proc bus_y {net} {
     global gate_buses gateb_buses signal_buses y_gate_bus y_gateb_bus y_signal_bus bus_step
