@@ -4,6 +4,8 @@
 #   make seq      re-synthesises the sequencer and rewrites cells/puck_seq.spice (generated)
 #   make corners  runs every bench at tt, ss and ff one by one (long; results in build/)
 #   make layout   draws the core from layout/*.tcl into build/layout/ (layout-png: doc/ pictures)
+#   make crossings, make gain-doubled   design-review runs outside CI (doc/crossings.md, R8)
+#   make plots    the datasheet's plots from the last signoff run (needs matplotlib)
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -13,7 +15,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all check test seq seq-check seq-tb layout layout-png conv-stream signoff cpu pending corners clean
+.PHONY: all check test seq seq-check seq-tb layout layout-png conv-stream signoff cpu pending corners crossings gain-doubled plots clean
 
 all: layout
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
@@ -63,6 +65,18 @@ cpu:
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
+
+# --- each block's shortest bench at the four crossings, outside CI (doc/crossings.md) ---
+crossings: layout
+	$(PYTHON) -m benches.crossings
+
+# --- the MDAC sweep at ss with the clock period doubled (design review R8), outside CI ---
+gain-doubled: layout
+	$(SIGNOFF) sim benches/gain_doubled.toml gain --corner ss
+
+# --- the datasheet's plots from the last signoff run (generated, committed) ---
+plots:
+	$(PYTHON) doc/plots.py build/signoff/puck/spec doc
 
 corners:
 	@for b in offset decide loop startup gain power sample conv; do for c in tt ss ff; do \

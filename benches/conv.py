@@ -1,14 +1,15 @@
 """conv bench: the whole converter on transistors converts an eight-level DC staircase at the corner.
 
-1. The MDAC's large-signal sweep at the same corner (benches/sweep.py) gives each set's beta1,
-   beta3, eps and offset, and from their mean the coefficients eta1, eta3 (model/stage.py).
+1. The MDAC's large-signal sweep at the same corner (benches/sweep.py, as in the model bench)
+   gives the stage model: each set's gain and offsets, the cubic and DAC terms, the memory and
+   cycle-1 terms (model/stage.py, fit_sweep), and from it the coefficients eta1, eta3.
 2. puck_core converts the staircase in four runs of two levels, the second of each with D1
    shifted and across the range from the first (design review R2). Decisions are read from dh/dl at each falling clk edge
    (doc/phases.md), aligned by `first`; residues from the output at each sample instant.
 3. Codes are rebuilt with eta1, eta3 and compared with the ideal codes (max_err_lsb), with the
    stage model's codes for the same inputs (code_err_lsb), and each cycle's residue with the stage
-   model fed the transistors' own input and decision for that cycle (resid_err_mv: cycle 1;
-   resid3_err_mv: cycles 1-3).
+   model fed the transistors' own input, decision and previous charges for that cycle
+   (resid_err_mv: cycle 1; resid3_err_mv: cycles 1-3).
 """
 import numpy as np
 
@@ -22,8 +23,10 @@ T = sim.T_CLK
 RUNS = [[(62, False), (962, True)], [(819, False), (205, True)],
         [(338, False), (686, True)], [(573, False), (461, True)]]
 LEVELS = [level for run in RUNS for level in run]
-RESET_CYCLES = 7.5          # rst_n rises at a falling edge, once the bias has settled
-FIRST_CYCLE0 = 8            # the rising edge that starts the first level's conversion
+# rst_n rises at a falling edge 3.0 us after the supply ramp, past the output common mode's
+# start-up (2.43 us at ff); the first level converted before it read 3 mV off the model at ff.
+RESET_CYCLES = 10.5
+FIRST_CYCLE0 = 11           # the rising edge that starts the first level's conversion
 NCYC = stage.N_DECISIONS    # cycles per conversion
 
 
@@ -98,7 +101,7 @@ def stream_lines(wave, t_start, vdd):
             for i, k in enumerate(d)]
 
 
-def residues(wave, t_start):
+def residues_of(wave, t_start):
     """R1..R13: the output at the sample instants ending cycles 1..13."""
     return sim.at((wave["time"], wave["outd"]), t_start + np.arange(2, NCYC + 1) * T)
 
@@ -114,33 +117,62 @@ def run_staircase(vdd, levels, folder, stop=None):
     return convs, t_conv, deck
 
 
+def model_stage(fits):
+    """The stage model's residue without the history terms, (v, k, cycle) -> residue, as
+    stage.convert takes it: set A amplifies in the odd cycles, cycle 1 with its own gain and
+    offset."""
+    def residue(v, k, cycle):
+        f = fits["A"] if cycle % 2 else fits["B"]
+        r = stage.stage_residue(v, k, f["beta1"], f["beta3"], f["eps"], f["c"], zero=f["zero"])
+        if cycle == 1:
+            r += f["beta1"] * f["cycle1_gain"] * (v - k * stage.VREF / 2) + f["cycle1_offset"]
+        return r
+    return residue
+
+
+def model_residues(fits, levels, residues, count=3):
+    """The model's first count residues of each conversion of a run, fed the transistors' own
+    input, decisions and residues, with the sets' charges carried from conversion to conversion.
+
+    levels: (vin, D1..D13) of each conversion in order; residues: R1..R13 of each.
+    """
+    rows = sweep.amplifications(levels, residues)
+    per = NCYC - 1
+    if len(rows) != per * len(levels):
+        raise sim.SimError(f"{len(rows)} amplifications for {len(levels)} conversions")
+    return [[stage.sweep_residue(fits, row) for row in rows[c * per:c * per + count]]
+            for c in range(len(levels))]
+
+
 def analyse(fits, stairs, vdd):
     """Figures of the staircase runs against the fitted stage model; returns the lines to print.
 
-    stairs: (convs, t_conv, deck) of each run, whose folder holds staircase.dat.
+    stairs: (convs, t_conv, deck) of each run, whose folder holds staircase.dat. Each residue is
+    compared with the model fed the transistors' own input, decision and previous charges
+    (stage.sweep_residue, with the charges kept as in sweep.amplifications).
     """
     out = []
     beta1 = (fits["A"]["beta1"] + fits["B"]["beta1"]) / 2
-    beta3 = (fits["A"]["beta3"] + fits["B"]["beta3"]) / 2
-    eta1, eta3 = stage.inverse(beta1, beta3)
-
-    def model_stage(v, k, cycle):
-        f = fits["A"] if cycle % 2 else fits["B"]          # A amplifies in odd cycles
-        return stage.stage_residue(v, k, f["beta1"], f["beta3"], f["eps"], f["c"])
+    eta1, eta3 = stage.inverse(beta1, fits["A"]["beta3"])
+    stage_of = model_stage(fits)
 
     err_ideal, err_model, err_r1, err_r3 = [], [], [], []
     for convs, t_conv, deck in stairs:
         wave = read_run(deck.parent)
+        levels, residues, found = [], [], []
         for c in range(len(convs) - 1):
             code_in, shifted = convs[c]
             vin = level_volts(code_in)
             d = decisions(wave, t_conv[c], vdd)
-            r = residues(wave, t_conv[c])
+            r = [float(v) for v in residues_of(wave, t_conv[c])]
+            levels.append((vin, d[:NCYC - 1]))
+            residues.append(r)
+            found.append((vin, shifted, d, r))
+        modelled = model_residues(fits, levels, residues)
+        for c, ((vin, shifted, d, r), r_mod) in enumerate(zip(found, modelled)):
             code_tr = stage.to_code(stage.rebuild(d, eta1, eta3))
-            d_mod, _ = stage.convert(vin, model_stage, shifted)
+            d_mod, _ = stage.convert(vin, stage_of, shifted)
             code_mod = stage.to_code(stage.rebuild(d_mod, eta1, eta3))
-            prev = [vin] + list(r[:2])
-            r_mod = [model_stage(prev[i], d[i], i + 1) for i in range(3)]
             err_ideal.append(code_tr - stage.ideal_code(vin))
             err_model.append(code_tr - code_mod)
             err_r1.append(1e3 * (r[0] - r_mod[0]))
@@ -148,11 +180,13 @@ def analyse(fits, stairs, vdd):
             out.append(f"# {deck.parent.name} level {c}: vin {vin * 1e3:+.2f} mV "
                        f"shifted: {int(shifted)} D: {d} code {code_tr} "
                        f"ideal {stage.ideal_code(vin)} model {code_mod} "
-                       f"R1..3 {np.round(1e3 * r[:3], 2).tolist()} mV "
+                       f"R1..3 {np.round(1e3 * np.array(r[:3]), 2).tolist()} mV "
                        f"model {np.round(1e3 * np.array(r_mod), 2).tolist()} mV")
     if len(err_ideal) != len(LEVELS):
         raise sim.SimError(f"{len(err_ideal)} levels converted, not {len(LEVELS)}")
-    out.append(f"# eta1 {eta1:.6f} eta3 {eta3:.6f} (from beta1 {beta1:.6f}, beta3 {beta3:.6f})")
+    out.append(f"# eta1 {eta1:.6f} eta3 {eta3:.6f} (from beta1 {beta1:.6f}, "
+               f"beta3 {fits['A']['beta3']:.6f}); memory {fits['A']['mu']:.3e}, "
+               f"vin memory {fits['A']['mu_in']:.3e}, cycle-1 gain {fits['A']['cycle1_gain']:.3e}")
     out.append(f"max_err_lsb = {stage.worst(err_ideal):.3f}")
     out.append(f"code_err_lsb = {stage.worst(err_model):.3f}")
     out.append(f"resid_err_mv = {stage.worst(err_r1):.4f}")
@@ -162,7 +196,7 @@ def analyse(fits, stairs, vdd):
 
 def main():
     name, vdd = sim.corner()
-    jobs = [lambda stop: sweep.run_sweep(5, "sweep", stop)]
+    jobs = [lambda stop: sweep.run_sweep(sweep.GROUPS, "sweep", stop)]
     jobs += [lambda stop, lv=lv, i=i: run_staircase(vdd, lv, f"stair{i}", stop)
              for i, lv in enumerate(RUNS)]
     (_, fits), *stairs = sim.run_together(jobs)

@@ -41,7 +41,9 @@ XcmpL cbp cbn refn refp refp refn vcm 0 smp smpb stb ql qlb vlx vdd 0 comp
 * supplies and references ramp in 100 ns, so the run starts from the trivial all-zero point (the
 * operating point of clkgen at ss does not solve); bias and common mode settle within the first
 * 22 cycles (the startup bench shows a slower 1 us ramp).
-* step cap 0.5 ns
+* step cap 0.5 ns; KLU, because the ff sweep stopped 6 ns after a rising edge (10.006 us, node
+* in_b, where the DAC switches close) with the default solver
+.options klu
 .tran 0.5n {TSTOP}
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ WARMUP_GROUPS = 4            # bias and common mode settle within 12 cycles of t
 PREVIOUS = 0.44              # V, the previous conversion's input, taken with either sign
 LEVEL = 0.1                  # V, the measured conversion's input
 STAGE_GAIN = 1.88            # only to plan the bench's decisions
-READ_BEFORE = 1e-9           # s, before an edge or a gap's end
+READ_BEFORE = 1e-9           # s, before an edge or the reset's release
 
 
 def decide(x):
@@ -83,9 +83,15 @@ def crossing(time, values, level, after, rising):
 def readings(wave, start, vdd):
     """Held voltages and summing-node figures of one run around the measured conversion.
 
-    A set's new sample is read 1 ns before the end of the following gap, when its plates all
-    float; its previous state 1 ns before the edge at which it starts to sample. In cycle 1 the
-    gap is the end of the reset held through cycle 0, so it starts at the edge.
+    A set's new sample is read as its top plates open (t falls through 10 % of vdd), while every
+    plate is still on its driver. Both previous states are read 1 ns before the measured
+    conversion's first edge, while A still amplifies and B still samples the last residue. Once
+    a set floats, the other set's clear moves its plates through the layout's coupling without
+    moving its charge, so a later reading of the plate voltages would be wrong. The summing
+    nodes are read 1 ns before `rst` starts to fall (90 % of vdd): the end of the clear and the
+    reset switches' release kick them through the layout's coupling just before and as `rst`
+    falls, which is an offset of the set and not the reset's decay. In cycle 1 the gap is the
+    end of the reset held through cycle 0, so it starts at the edge.
     """
     time = wave["time"]
 
@@ -95,7 +101,7 @@ def readings(wave, start, vdd):
     def edge(c):
         return (start + 1 + c) * T
 
-    gaps = {}
+    gaps, ends = {}, {}
     for c in (1, 2, 3):
         down = crossing(time, wave["rst"], vdd / 2, edge(c), rising=False)
         if down > edge(c) + T / 2:
@@ -105,18 +111,22 @@ def readings(wave, start, vdd):
         if c > 1 and up == edge(c):
             raise sim.SimError(f"rst was high at the start of cycle {c}")
         gaps[c] = (up, down)
+        ends[c] = crossing(time, wave["rst"], 0.9 * vdd, max(up, down - T / 8),
+                           rising=False) - READ_BEFORE
     peaks = {}
     for c in (2, 3):
-        inside = (time >= gaps[c][0]) & (time <= gaps[c][1])
+        inside = (time >= gaps[c][0]) & (time <= ends[c])
         k = int(np.argmax(np.abs(wave["sumd"][inside])))
         peaks[c] = (float(time[inside][k]), float(wave["sumd"][inside][k]))
+    sample_a = crossing(time, wave["ta"], 0.1 * vdd, edge(1) - T / 8, rising=False)
+    sample_b = crossing(time, wave["tb"], 0.1 * vdd, edge(2) - T / 8, rising=False)
     return {
         "a_previous": value("heldA", edge(0) - READ_BEFORE),
-        "a_vin": value("heldA", gaps[1][1] - READ_BEFORE),
-        "b_previous": value("heldB", edge(1) - READ_BEFORE),
-        "b_r1": value("heldB", gaps[2][1] - READ_BEFORE),
+        "a_vin": value("heldA", sample_a),
+        "b_previous": value("heldB", edge(0) - READ_BEFORE),
+        "b_r1": value("heldB", sample_b),
         "sum_peak": [peaks[c] for c in (2, 3)],
-        "sum_end": [(gaps[c][1], value("sumd", gaps[c][1])) for c in (1, 2, 3)],
+        "sum_end": [(ends[c], value("sumd", ends[c])) for c in (1, 2, 3)],
         "gap_ns": [1e9 * (gaps[c][1] - gaps[c][0]) for c in (2, 3)],
     }
 
@@ -171,7 +181,8 @@ def run_one(previous, folder, template, stop):
     tstop = (start + 4.5) * T
     deck = sim.write_deck(template, f"{folder}/memory.sp", {"TSTOP": f"{tstop:.6e}"})
     sim.run(deck, stop=stop)
-    wave = sim.read_wrdata(deck.parent / "memory.dat", ["outd", "sumd", "rst", "heldA", "heldB"])
+    wave = sim.read_wrdata(deck.parent / "memory.dat",
+                           ["outd", "sumd", "rst", "ta", "tb", "heldA", "heldB"])
     return readings(wave, start, vdd)
 
 

@@ -43,6 +43,7 @@ XcmpL cbp cbn refn refp refp refn vcm 0 smp smpb stb ql qlb vlx vdd 0 comp
 .save v(outp) v(outn) v(xmdac.rst) v(xmdac.sump) v(xmdac.sumn)
 + v(xmdac.tap) v(xmdac.tan) v(xmdac.csap) v(xmdac.csan) v(xmdac.cfap) v(xmdac.cfan)
 + v(xmdac.tbp) v(xmdac.tbn) v(xmdac.csbp) v(xmdac.csbn) v(xmdac.cfbp) v(xmdac.cfbn)
++ v(xmdac.ta) v(xmdac.tb)
 
 .tran 0.5n {TSTOP}
 .control
@@ -50,10 +51,12 @@ run
 let outd = v(outp) - v(outn)
 let sumd = v(xmdac.sump) - v(xmdac.sumn)
 let rst = v(xmdac.rst)
+let ta = v(xmdac.ta)
+let tb = v(xmdac.tb)
 * voltage held by each set: mean bottom-plate difference less the top-plate difference
 let heldA = (v(xmdac.csap) + v(xmdac.cfap) - v(xmdac.csan) - v(xmdac.cfan)) / 2 - v(xmdac.tap) + v(xmdac.tan)
 let heldB = (v(xmdac.csbp) + v(xmdac.cfbp) - v(xmdac.csbn) - v(xmdac.cfbn)) / 2 - v(xmdac.tbp) + v(xmdac.tbn)
-wrdata memory.dat outd sumd rst heldA heldB
+wrdata memory.dat outd sumd rst ta tb heldA heldB
 rusage time
 .endc
 .end

@@ -34,7 +34,9 @@ Cdl dl 0 5f
 Cfirst first 0 5f
 
 .save v(outp) v(outn)
-* step cap 0.5 ns
+* step cap 0.5 ns; KLU, because with the default solver the run at ss stopped 0.3 ns after a
+* clock edge (3.43 us, node refp)
+.options klu
 .tran 0.5n 6.01u
 .control
 set num_threads=1

@@ -1,15 +1,15 @@
-* bias -- mirror tree for the residue amplifier (puck-loop)
-* ports: ibias vbn vbp vbpc vbcm vcmi vdd vss ; ibias: 2 uA from the bench flows into the pin
-*
+* bias: mirror tree of the residue amplifier
+
 * Every branch is a scaled replica of one OTA half (same finger width and length as the ota cell's
 * 1 uA unit fingers), so each mirror device sees the drain voltage of its OTA counterpart:
 * an input-device replica (a stacked pair, as in the ota) with its gate at vcmi sits on each NMOS
 * current source as its cascode.
 * vcmi itself is an input-device replica diode on a resistor: vcmi = VGS1 + 0.15 V, so the OTA's
 * tail node stays near 0.15 V at every corner while VGS1 moves by +-0.1 V.
-* Currents: 2 (bench) + 1 (vbp) + 1 (vbpc) + 1 (vcmi) = 5 uA.
+* Currents: 2 (bench) + 6 (vbp) + 1 (vbpc) + 1 (vcmi) = 10 uA.
 .subckt bias ibias vbn vbp vbpc vbcm vcmi vdd vss
-* reference, 2 uA: low-voltage cascoded diode; the tail unit's drain sits at vcmi - VGS1, as in the ota
+* reference, the 2 uA drawn into ibias from outside: low-voltage cascoded diode; the tail unit's
+* drain sits at vcmi - VGS1, as in the ota
 XMR1 ibias vcmi nr1s vss sg13_lv_nmos w=3.4u l=0.75u ng=2
 XMR1S nr1s vcmi nr1 vss sg13_lv_nmos w=3.4u l=0.75u ng=2
 XMR2 nr1 ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
@@ -18,12 +18,16 @@ XMR2 nr1 ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
 * charge kicks on vbcm off vbn
 XR1 ibias vbn vss rppd w=0.5u l=20u
 XR2 ibias vbcm vss rppd w=0.5u l=20u
-* vbp, 1 uA: low-voltage cascoded PMOS diode (unit load finger under a unit cascode finger)
-XMR3 vbp vcmi nr3s vss sg13_lv_nmos w=1.7u l=0.75u ng=1
-XMR3S nr3s vcmi nr3 vss sg13_lv_nmos w=1.7u l=0.75u ng=1
-XMR4 nr3 vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
-XMP1 np1 vbp vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1
-XMP2 vbp vbpc np1 vdd sg13_lv_pmos w=2u l=0.4u ng=1
+* vbp, 6 uA: low-voltage cascoded PMOS diode (six unit load fingers under six unit cascode
+* fingers). XMR4 and XMP1 set the amplifier's 26 uA of load current against its tail, and the
+* CMFB takes their mismatch onto the output common mode: 4.7 mV sigma with single fingers, 3.0
+* with four, 2.5 with six (bias_match, 30 samples, extracted ota); the current keeps each finger
+* a replica of the amplifier's
+XMR3 vbp vcmi nr3s vss sg13_lv_nmos w=10.2u l=0.75u ng=6
+XMR3S nr3s vcmi nr3 vss sg13_lv_nmos w=10.2u l=0.75u ng=6
+XMR4 nr3 vbn vss vss sg13_lv_nmos w=18u l=1u ng=6
+XMP1 np1 vbp vdd vdd sg13_lv_pmos w=15u l=1u ng=6
+XMP2 vbp vbpc np1 vdd sg13_lv_pmos w=12u l=0.4u ng=6
 * vbpc, 1 uA: long PMOS diode, VSG larger than the cascode's by ~0.2 V, which is the drain-source
 * voltage left to the PMOS current sources (Vdsat 0.12 V at ss)
 XMR5 vbpc vcmi nr5s vss sg13_lv_nmos w=1.7u l=0.75u ng=1

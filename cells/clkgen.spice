@@ -157,12 +157,12 @@ XtB clk nf phlb tB vdd vss cg_aoi21
 XtBb tB tBb vdd vss cg_pair
 
 * ---- bottom plates of the sampling set, vin switch, comparator bus (open at T1)
-XsA s2b phl c0 sA vdd vss cg_nor3
-XsAb sA sAb vdd vss cg_pair
+XsA s2b phl c0 sAx vdd vss cg_nor3                   ; sA, sB drive six 8u/16u gates a side
+XsAd sAx sA sAb vdd vss cg_drive
 XvA s2b phl c0b vA vdd vss cg_nor3                    ; only A sampling in cycle 0
 XvAb vA vAb vdd vss cg_pair
-XsB s2b phlb c0 sB vdd vss cg_nor3
-XsBb sB sBb vdd vss cg_pair
+XsB s2b phlb c0 sBx vdd vss cg_nor3
+XsBd sBx sB sBb vdd vss cg_drive
 Xcv s2b c0b cvin vdd vss cg_nor2
 Xcvb cvin cvinb vdd vss cg_pair
 Xco s2b c0 cout vdd vss cg_nor2
@@ -183,8 +183,11 @@ XaB s3b phl c0 aB vdd vss cg_nor3
 XaBb aB aBb vdd vss cg_pair
 
 * ---- gap reset: the window, or all of cycle 0
-Xrb g c0 rstb vdd vss cg_nor2 wn=0.5u wp=1.6u
-Xr rstb rst vdd vss cg_inv wn=0.5u wp=1.0u
+* rst and rstb carry about 60 fF and 120 fF of gates (the 8u/16u summing-node short and three
+* 8u/16u output shorts); weaker drivers let rst fall past the flip at ss
+Xrg g c0 rgb vdd vss cg_nor2
+Xri rgb rga vdd vss cg_inv
+Xrd rga rst rstb vdd vss cg_drive
 
 * ---- clear of the released set in the gap window (also in cycle 0, for set A)
 * phl changes inside the gap, so the set that amplified is taken from ry, a copy of phl that

@@ -22,12 +22,32 @@ XNaAp tAp aA sump vss sg13_lv_nmos w=4u l=0.13u
 XPaAp tAp aAb sump vdd sg13_lv_pmos w=8u l=0.13u
 XNaAn tAn aA sumn vss sg13_lv_nmos w=4u l=0.13u
 XPaAn tAn aAb sumn vdd sg13_lv_pmos w=8u l=0.13u
-* sA: Cs bottom plates track the output (cycles 2..12); mid-rail with 1 pF behind, so 8u/16u
-* (about 6 kOhm at ss) keeps the sampling network faster than the amplifier
-XNsAp csAp sA outp vss sg13_lv_nmos w=8u l=0.13u
-XPsAp csAp sAb outp vdd sg13_lv_pmos w=16u l=0.13u
-XNsAn csAn sA outn vss sg13_lv_nmos w=8u l=0.13u
-XPsAn csAn sAb outn vdd sg13_lv_pmos w=16u l=0.13u
+* sA: Cs bottom plates track the output (cycles 2..12). At 0.55 V and ss one 8u/16u gate is
+* 5.4 kOhm (its PMOS alone 37 kOhm), so six a side, 48u/96u, for 0.94 kOhm
+XNsAp1 csAp sA outp vss sg13_lv_nmos w=8u l=0.13u
+XPsAp1 csAp sAb outp vdd sg13_lv_pmos w=16u l=0.13u
+XNsAp2 csAp sA outp vss sg13_lv_nmos w=8u l=0.13u
+XPsAp2 csAp sAb outp vdd sg13_lv_pmos w=16u l=0.13u
+XNsAp3 csAp sA outp vss sg13_lv_nmos w=8u l=0.13u
+XPsAp3 csAp sAb outp vdd sg13_lv_pmos w=16u l=0.13u
+XNsAp4 csAp sA outp vss sg13_lv_nmos w=8u l=0.13u
+XPsAp4 csAp sAb outp vdd sg13_lv_pmos w=16u l=0.13u
+XNsAp5 csAp sA outp vss sg13_lv_nmos w=8u l=0.13u
+XPsAp5 csAp sAb outp vdd sg13_lv_pmos w=16u l=0.13u
+XNsAp6 csAp sA outp vss sg13_lv_nmos w=8u l=0.13u
+XPsAp6 csAp sAb outp vdd sg13_lv_pmos w=16u l=0.13u
+XNsAn1 csAn sA outn vss sg13_lv_nmos w=8u l=0.13u
+XPsAn1 csAn sAb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNsAn2 csAn sA outn vss sg13_lv_nmos w=8u l=0.13u
+XPsAn2 csAn sAb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNsAn3 csAn sA outn vss sg13_lv_nmos w=8u l=0.13u
+XPsAn3 csAn sAb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNsAn4 csAn sA outn vss sg13_lv_nmos w=8u l=0.13u
+XPsAn4 csAn sAb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNsAn5 csAn sA outn vss sg13_lv_nmos w=8u l=0.13u
+XPsAn5 csAn sAb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNsAn6 csAn sA outn vss sg13_lv_nmos w=8u l=0.13u
+XPsAn6 csAn sAb outn vdd sg13_lv_pmos w=16u l=0.13u
 * fA: Cf bottom plates to the output (tracking, and the flip while amplifying)
 XNfAp cfAp fA outp vss sg13_lv_nmos w=8u l=0.13u
 XPfAp cfAp fAb outp vdd sg13_lv_pmos w=16u l=0.13u
@@ -79,10 +99,30 @@ XNaBp tBp aB sump vss sg13_lv_nmos w=4u l=0.13u
 XPaBp tBp aBb sump vdd sg13_lv_pmos w=8u l=0.13u
 XNaBn tBn aB sumn vss sg13_lv_nmos w=4u l=0.13u
 XPaBn tBn aBb sumn vdd sg13_lv_pmos w=8u l=0.13u
-XNsBp csBp sB outp vss sg13_lv_nmos w=8u l=0.13u
-XPsBp csBp sBb outp vdd sg13_lv_pmos w=16u l=0.13u
-XNsBn csBn sB outn vss sg13_lv_nmos w=8u l=0.13u
-XPsBn csBn sBb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNsBp1 csBp sB outp vss sg13_lv_nmos w=8u l=0.13u
+XPsBp1 csBp sBb outp vdd sg13_lv_pmos w=16u l=0.13u
+XNsBp2 csBp sB outp vss sg13_lv_nmos w=8u l=0.13u
+XPsBp2 csBp sBb outp vdd sg13_lv_pmos w=16u l=0.13u
+XNsBp3 csBp sB outp vss sg13_lv_nmos w=8u l=0.13u
+XPsBp3 csBp sBb outp vdd sg13_lv_pmos w=16u l=0.13u
+XNsBp4 csBp sB outp vss sg13_lv_nmos w=8u l=0.13u
+XPsBp4 csBp sBb outp vdd sg13_lv_pmos w=16u l=0.13u
+XNsBp5 csBp sB outp vss sg13_lv_nmos w=8u l=0.13u
+XPsBp5 csBp sBb outp vdd sg13_lv_pmos w=16u l=0.13u
+XNsBp6 csBp sB outp vss sg13_lv_nmos w=8u l=0.13u
+XPsBp6 csBp sBb outp vdd sg13_lv_pmos w=16u l=0.13u
+XNsBn1 csBn sB outn vss sg13_lv_nmos w=8u l=0.13u
+XPsBn1 csBn sBb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNsBn2 csBn sB outn vss sg13_lv_nmos w=8u l=0.13u
+XPsBn2 csBn sBb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNsBn3 csBn sB outn vss sg13_lv_nmos w=8u l=0.13u
+XPsBn3 csBn sBb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNsBn4 csBn sB outn vss sg13_lv_nmos w=8u l=0.13u
+XPsBn4 csBn sBb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNsBn5 csBn sB outn vss sg13_lv_nmos w=8u l=0.13u
+XPsBn5 csBn sBb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNsBn6 csBn sB outn vss sg13_lv_nmos w=8u l=0.13u
+XPsBn6 csBn sBb outn vdd sg13_lv_pmos w=16u l=0.13u
 XNfBp cfBp fB outp vss sg13_lv_nmos w=8u l=0.13u
 XPfBp cfBp fBb outp vdd sg13_lv_pmos w=16u l=0.13u
 XNfBn cfBn fB outn vss sg13_lv_nmos w=8u l=0.13u
@@ -118,16 +158,24 @@ XPkBf3 cfBp clrBb cfBn vdd sg13_lv_pmos w=16u l=0.13u
 
 * ---- amplifier reset in every gap and through cycle 0 ----
 * summing nodes to vcmi (common mode), and to each other: the side-to-side short halves the
-* resistance the difference sees for the same load on each summing node
+* resistance the difference sees for the same load on each summing node. The short is 8u/16u,
+* since 4u/8u left the difference a 3 ns decay in the 8.7 ns gap at ss on the extracted wiring;
+* each 4u of short adds about 9 fF to each summing node
 XNrsp sump rst vcmi vss sg13_lv_nmos w=2u l=0.13u
 XPrsp sump rstb vcmi vdd sg13_lv_pmos w=4u l=0.13u
 XNrsn sumn rst vcmi vss sg13_lv_nmos w=2u l=0.13u
 XPrsn sumn rstb vcmi vdd sg13_lv_pmos w=4u l=0.13u
-XNrd sump rst sumn vss sg13_lv_nmos w=4u l=0.13u
-XPrd sump rstb sumn vdd sg13_lv_pmos w=8u l=0.13u
-* outputs shorted together (mid-rail, ~0.3 pF on the outputs while the sets are released)
-XNro outp rst outn vss sg13_lv_nmos w=8u l=0.13u
-XPro outp rstb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNrd sump rst sumn vss sg13_lv_nmos w=8u l=0.13u
+XPrd sump rstb sumn vdd sg13_lv_pmos w=16u l=0.13u
+* outputs shorted together: three 8u/16u gates (1.8 kOhm at ss) for about 0.85 pF a side with
+* the sA and sB gates and their wiring; one gate left the output difference a 2.6 ns decay in
+* the gap at ss
+XNro1 outp rst outn vss sg13_lv_nmos w=8u l=0.13u
+XPro1 outp rstb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNro2 outp rst outn vss sg13_lv_nmos w=8u l=0.13u
+XPro2 outp rstb outn vdd sg13_lv_pmos w=16u l=0.13u
+XNro3 outp rst outn vss sg13_lv_nmos w=8u l=0.13u
+XPro3 outp rstb outn vdd sg13_lv_pmos w=16u l=0.13u
 
 * ---- comparator bus: vin in cycle 0, the output otherwise (0.2 pF of comparator input a side) ----
 XNcvp cbp cvin vinp vss sg13_lv_nmos w=2u l=0.13u

@@ -14,8 +14,18 @@ set set_a {
     tAn  4 8  tAn vcmi tA tAb
     aAp  4 8  tAp sump aA aAb
     aAn  4 8  tAn sumn aA aAb
-    sAp  8 16 csAp outp sA sAb
-    sAn  8 16 csAn outn sA sAb
+    sAp1 8 16 csAp outp sA sAb
+    sAp2 8 16 csAp outp sA sAb
+    sAp3 8 16 csAp outp sA sAb
+    sAp4 8 16 csAp outp sA sAb
+    sAp5 8 16 csAp outp sA sAb
+    sAp6 8 16 csAp outp sA sAb
+    sAn1 8 16 csAn outn sA sAb
+    sAn2 8 16 csAn outn sA sAb
+    sAn3 8 16 csAn outn sA sAb
+    sAn4 8 16 csAn outn sA sAb
+    sAn5 8 16 csAn outn sA sAb
+    sAn6 8 16 csAn outn sA sAb
     fAp  8 16 cfAp outp fA fAb
     fAn  8 16 cfAn outn fA fAb
     pAp  2 4  csAp refp pA pAb
@@ -36,8 +46,10 @@ set set_a {
 set middle {
     rsp  2 4  sump vcmi rst rstb
     rsn  2 4  sumn vcmi rst rstb
-    rd   4 8  sump sumn rst rstb
-    ro   8 16 outp outn rst rstb
+    rd   8 16 sump sumn rst rstb
+    ro1  8 16 outp outn rst rstb
+    ro2  8 16 outp outn rst rstb
+    ro3  8 16 outp outn rst rstb
     cvp  2 4  cbp vinp cvin cvinb
     cvn  2 4  cbn vinn cvin cvinb
     cop  2 4  cbp outp cout coutb
@@ -48,8 +60,18 @@ set set_b {
     tBn  4 8  tBn vcmi tB tBb
     aBp  4 8  tBp sump aB aBb
     aBn  4 8  tBn sumn aB aBb
-    sBp  8 16 csBp outp sB sBb
-    sBn  8 16 csBn outn sB sBb
+    sBp1 8 16 csBp outp sB sBb
+    sBp2 8 16 csBp outp sB sBb
+    sBp3 8 16 csBp outp sB sBb
+    sBp4 8 16 csBp outp sB sBb
+    sBp5 8 16 csBp outp sB sBb
+    sBp6 8 16 csBp outp sB sBb
+    sBn1 8 16 csBn outn sB sBb
+    sBn2 8 16 csBn outn sB sBb
+    sBn3 8 16 csBn outn sB sBb
+    sBn4 8 16 csBn outn sB sBb
+    sBn5 8 16 csBn outn sB sBb
+    sBn6 8 16 csBn outn sB sBb
     fBp  8 16 cfBp outp fB fBb
     fBn  8 16 cfBn outn fB fBb
     pBp  2 4  csBp refp pB pBb
@@ -80,7 +102,8 @@ set last_x [expr {($count - 1) * $pitch}]
 
 set gate_buses {tA sA fA aA pA mA zA clrA rst cvin cout clrB zB mB pB aB fB sB tB}
 set gateb_buses {tAb sAb fAb aAb pAb mAb zAb clrAb rstb cvinb coutb clrBb zBb mBb pBb aBb fBb sBb tBb}
-set signal_buses {tAp tAn csAp csAn cfAp cfAn vinp vinn refp refn vcm vcmi sump sumn outp outn cbp cbn cfBn cfBp csBn csBp tBn tBp}
+# vcm runs between the summing-node and output buses: beside outp, sumn alone took 14.5 fF of it
+set signal_buses {tAp tAn csAp csAn cfAp cfAn vinp vinn refp refn vcmi sump sumn vcm outp outn cbp cbn cfBn cfBp csBn csBp tBn tBp}
 
 # Heights: gate buses, tap, NMOS (gate pads below), PMOS (gate pads above), tap, buses
 set y_gate_bus 0.0

@@ -21,6 +21,7 @@ module puck_adc #(
   // Parameters from the corner's file
   real vref, beta1_a, beta1_b, beta3, eps, c_a, c_b, cycle1_gain, cycle1_offset;
   real mu, mu_in, lag0, lag1, lag2;
+  real zero_a = 0.0, zero_b = 0.0;      // optional keys: 0 where a file lacks them
   real offset_h, offset_l, offset_sigma, comp_noise, amp_noise, ktc_noise;
   real cap_match, cap_side, cap_units;
   longint seed_mismatch, seed_noise;
@@ -75,6 +76,8 @@ module puck_adc #(
     else if (key == "cap_units"     ) begin cap_units = value;               seen[22] = 1; end
     else if (key == "seed_mismatch" ) begin seed_mismatch = longint'(value); seen[23] = 1; end
     else if (key == "seed_noise"    ) begin seed_noise = longint'(value);    seen[24] = 1; end
+    else if (key == "dac_zero_a"    ) zero_a = value;
+    else if (key == "dac_zero_b"    ) zero_b = value;
     else $fatal(1, "puck_adc: unknown parameter '%s'", key);
   endfunction
 
@@ -175,6 +178,7 @@ module puck_adc #(
     x = v - k * vref / 2.0;
     g = set_b ? gain_b : gain_a;
     c = set_b ? c_b : c_a;
+    if (k == 0) c = c + (set_b ? zero_b : zero_a);
     e = set_b ? eps_b : eps_a;
     if (cycle1) begin
       g = g * (1.0 + cycle1_gain);

@@ -94,34 +94,75 @@ def test_decisions_refuse_h_above_and_l_below():
 
 
 def test_sweep_plan_covers_the_range_and_every_code():
-    g = sweep.plan(7)
-    xs = {k: [v - k * 0.25 for v, kk, _ in g if kk == k] for k in (-1, 0, 1)}
-    for k in (-1, 0, 1):
-        assert min(xs[k]) == pytest.approx(-sweep.X_SPAN) and max(xs[k]) == pytest.approx(sweep.X_SPAN)
-    assert all(abs(v) <= 0.5 for v, _, _ in g)
-    assert {k2 for _, _, k2 in g} == {-1, 0, 1}
+    g = sweep.plan()
+    x1 = {k: [v - k * 0.25 for v, ks in g if ks[0] == k] for k in (-1, 0, 1)}
+    assert min(x1[0]) == pytest.approx(-sweep.X_SPAN) and max(x1[0]) == pytest.approx(sweep.X_SPAN)
+    assert min(x1[-1]) == pytest.approx(-0.25) and max(x1[1]) == pytest.approx(0.25)
+    assert all(abs(v) <= 0.5 + 1e-12 for v, _ in g)
+    assert all(len(ks) == sweep.RESIDUE_CYCLES for _, ks in g)
+    assert {k for _, ks in g for k in ks[1:]} == {-1, 0, 1}
+    # cycle-1 inputs alternate in sign, so that the charge a set holds differs between groups
+    signs = [np.sign(v) for v, _ in g if v]
+    assert sum(a != b for a, b in zip(signs, signs[1:])) >= len(signs) - 2
+    with pytest.raises(ValueError):
+        sweep.plan(len(sweep.CYCLE1) + 2)
+    with pytest.raises(ValueError):
+        sweep.plan(2)
+
+
+@pytest.mark.parametrize("ngroups", [3, 5, sweep.GROUPS, 9])
+def test_every_sweep_length_determines_the_fit(ngroups):
+    from tests.test_stage import SWEEP_TRUTH, sweep_rows
+    allg = sweep.warmup() + sweep.plan(ngroups)
+    nwarm = sum(len(ks) for _, ks in sweep.warmup())
+    fits = stage.fit_sweep(sweep_rows(SWEEP_TRUTH, allg)[nwarm:])
+    assert fits["B"]["zero"] == pytest.approx(SWEEP_TRUTH["z_b"], abs=1e-9)
+    assert fits["A"]["mu"] == pytest.approx(SWEEP_TRUTH["mu"], abs=1e-8)
+
+
+def test_sweep_decisions_keep_later_cycles_inside_the_redundancy():
+    for x1, k1 in sweep.CYCLE1 + [sweep.LAST]:
+        ks, v = sweep.chain(x1, k1), sweep.GAIN_GUESS * x1
+        for k in ks[1:]:
+            assert abs(v - k * 0.25) <= (0.125 if k == 0 else 0.25) + 1e-12
+            v = sweep.GAIN_GUESS * (v - k * 0.25)
 
 
 def test_sweep_samples_read_the_right_instants_and_fit():
-    g = sweep.plan(7)
-    nwarm = 2
-    b = dict(A=(1.92, -0.3), B=(1.90, -0.3))   # one amplifier: beta3 shared
-    times, values = [0.0], [0.0]
-    for i, (vin, k1, k2) in enumerate(g):
-        base = 3 * (i + nwarm)
-        r1 = stage.stage_residue(vin, k1, *b["A"])
-        r2 = stage.stage_residue(r1, k2, *b["B"])
-        # the output holds R1 through the end of cycle 1 and R2 through the end of cycle 2
-        for c, v in ((base + 1, r1), (base + 2, r2)):
-            times += [c * T + 10e-9, (c + 1) * T + 1e-9]
-            values += [v, v]
+    truth = dict(A=1.92, B=1.90, beta3=-0.3, eps=0.0, c_a=0.0, c_b=0.0, mu=2e-3, mu_in=0.0,
+                 cycle1_gain=0.0, cycle1_offset=0.0, z_a=0.0, z_b=0.0)
+    allg = sweep.warmup() + sweep.plan()
+    first, ncyc = sweep.starts(allg)
+    assert first[:3] == [0, 3, 9] and ncyc == 51
+    from tests.test_stage import sweep_rows
+    rows = sweep_rows(truth, allg)
+    times, values, n = [0.0], [0.0], 0
+    for g, (_, ks) in enumerate(allg):
+        for c in range(1, len(ks) + 1):
+            # the output holds Rc from 10 ns into cycle c through its end
+            t = (first[g] + c) * T
+            times += [t + 10e-9, t + T + 1e-9]
+            values += [rows[n][3]] * 2
+            n += 1
     wave = {"time": np.array(times), "outd": np.array(values)}
-    rows = sweep.samples(g, nwarm, wave)
-    fits = stage.fit_sets(rows)
+    got = sweep.samples(allg, wave)
+    assert [r[3] for r in got] == pytest.approx([r[3] for r in rows], abs=1e-12)
+    assert [r[5] for r in got] == pytest.approx([r[5] for r in rows], abs=1e-12)
+    nwarm = sum(len(ks) for _, ks in sweep.warmup())
+    inside, left_out = sweep.measured(got, nwarm)
+    assert left_out == 0 and len(inside) == 5 * sweep.GROUPS
+    fits = stage.fit_sweep(inside)
     assert fits["A"]["beta1"] == pytest.approx(1.92, abs=1e-6)
     assert fits["B"]["beta1"] == pytest.approx(1.90, abs=1e-6)
     assert fits["A"]["beta3"] == pytest.approx(-0.3, abs=1e-4)
-    assert fits["B"]["beta3"] == pytest.approx(-0.3, abs=1e-4)
+    assert fits["A"]["mu"] == pytest.approx(2e-3, abs=1e-6)
+
+
+def test_sweep_leaves_out_residues_beyond_the_linear_swing():
+    rows = [("A", 0.1, 0, 0.2, 1, 0.0), ("B", 0.2, 0, 0.495, 2, 0.0), ("A", -0.26, 0, -0.5, 3, 0.0)]
+    inside, left_out = sweep.measured(rows, 0)
+    assert inside == rows[:1] and left_out == 2
+    assert sweep.measured(rows, 1) == ([], 2)
 
 
 def with_sh(wave, t_start, high):
@@ -183,3 +224,59 @@ def test_cpu_table_sums_each_bench_and_corner(tmp_path):
     assert rows[("conv", "tt")] == (180.5, 2)
     assert rows[("power", "tt")] == (30.0, 1)
     assert cpu.cpu_seconds(spec / "power" / "tt" / "command.log") is None
+
+
+def quiet_fits(**extra):
+    """A stage fit with every history term at 0 unless given."""
+    base = dict(beta1=1.88, beta3=-0.04, eps=0.002, c=1e-4, zero=2e-4, mu=0.0, mu_in=0.0,
+                cycle1_gain=0.0, cycle1_offset=0.0)
+    base.update(extra)
+    return {"A": dict(base), "B": dict(base, beta1=1.87, c=-1e-4)}
+
+
+def converted(fits, vins):
+    """(levels, residues) of conversions that the memoryless stage model makes."""
+    levels, residues = [], []
+    for vin in vins:
+        d, r = stage.convert(vin, conv.model_stage(fits))
+        levels.append((vin, d[:13]))
+        residues.append(r)
+    return levels, residues
+
+
+def test_model_residues_meet_their_own_model():
+    fits = quiet_fits()
+    levels, residues = converted(fits, [-0.44, 0.3, 0.05])
+    for got, want in zip(conv.model_residues(fits, levels, residues), residues):
+        assert np.allclose(got, want[:3], atol=1e-12)
+
+
+def test_model_residues_see_a_one_millivolt_miss_in_its_cycle():
+    fits = quiet_fits()
+    levels, residues = converted(fits, [-0.44, 0.3])
+    residues[1][1] += 1e-3
+    got = conv.model_residues(fits, levels, residues)
+    miss = [[r - m for r, m in zip(res[:3], mod)] for res, mod in zip(residues, got)]
+    assert abs(miss[1][1] - 1e-3) < 1e-9
+    assert abs(miss[1][0]) < 1e-12 and abs(miss[0][1]) < 1e-12
+
+
+def test_model_residues_carry_the_memory_with_its_sign():
+    fits = quiet_fits(mu=0.01, mu_in=0.02)
+    levels, residues = converted(quiet_fits(), [-0.44, 0.3])
+    got = conv.model_residues(fits, levels, residues)
+    plain = conv.model_residues(quiet_fits(), levels, residues)
+    # cycle 3: set A held (R1 + k1 Vref) / 2 of its cycle-1 amplification when it began to sample
+    k1 = levels[1][1][0]
+    prior = (residues[1][0] + k1 * stage.VREF) / 2
+    assert abs((got[1][2] - plain[1][2]) - 0.01 * prior) < 1e-12
+    # cycle 1 of the second conversion: set A's charge after amplifying in cycle 13 of the first
+    held = (residues[0][12] + levels[0][1][12] * stage.VREF) / 2
+    assert abs((got[1][0] - plain[1][0]) - 1.88 * 0.02 * held) < 1e-12
+
+
+def test_model_residues_refuse_a_short_record():
+    fits = quiet_fits()
+    levels, residues = converted(fits, [0.1])
+    with pytest.raises(ValueError):
+        conv.model_residues(fits, levels, [residues[0][:5]])

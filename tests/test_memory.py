@@ -19,20 +19,30 @@ def test_crossing_finds_the_first_edge_after_a_time():
         memory.crossing(time, values, 0.5, 3.5, rising=True)
 
 
-def synthetic(start, held_a, held_b, sum_peak, sum_end, gap=(2e-9, 10e-9)):
-    """A run with rst high from gap[0] to gap[1] after each rising edge and the held voltages
-    stepping at given times. In each gap of the measured conversion the summing node jumps to
-    its peak 1 ns after the gap's start and decays exponentially to its end value."""
+def ramp(time, t_high, t_low):
+    """A logic level that falls linearly from VDD at t_high to 0 at t_low."""
+    return VDD * np.clip((t_low - time) / (t_low - t_high), 0.0, 1.0)
+
+
+def synthetic(start, held_a, held_b, sum_peak, sum_end, gap=(2e-9, 10e-9), kick=5e-3):
+    """A run with rst high from gap[0] to gap[1] after each rising edge, each edge 1 ns long
+    and centred on its time (90 % of vdd is left 0.4 ns before gap[1]), and the held voltages
+    stepping at given times. tA falls 0.4 ns after the edge of cycle 1, tB after that of cycle
+    2. In each gap of the measured conversion the summing node jumps to its peak 1 ns after the
+    gap's start, decays exponentially to its end value 1 ns before rst starts to fall, and is
+    kicked to `kick` 0.2 ns later, as by the end of the clear."""
     time = np.arange(0.0, (start + 5) * T, 0.05e-9)
     phase = time % T
-    rst = np.where((phase > gap[0]) & (phase < gap[1]), VDD, 0.0)
+    rst = np.minimum(VDD - ramp(phase, gap[0] - 0.5e-9, gap[0] + 0.5e-9),
+                     ramp(phase, gap[1] - 0.5e-9, gap[1] + 0.5e-9))
     sumd = np.zeros_like(time)
     for c, (v0, v1) in enumerate(zip(sum_peak, sum_end), start=1):
         t0 = (start + 1 + c) * T
-        t_peak, t_end = t0 + gap[0] + 1e-9, t0 + gap[1]
+        t_peak, t_end = t0 + gap[0] + 1e-9, t0 + gap[1] - 1.4e-9
         sumd[(time >= t0) & (time < t_peak)] = v0 / 2
-        inside = (time >= t_peak) & (time <= t_end + 1e-9)
+        inside = (time >= t_peak) & (time <= t_end + 0.1e-9)
         sumd[inside] = v0 * (v1 / v0) ** ((time[inside] - t_peak) / (t_end - t_peak))
+        sumd[(time > t_end + 0.2e-9) & (time < t0 + gap[1] + 1e-9)] = kick
 
     def steps(pairs):
         out = np.zeros_like(time)
@@ -40,17 +50,26 @@ def synthetic(start, held_a, held_b, sum_peak, sum_end, gap=(2e-9, 10e-9)):
             out[time >= t] = v
         return out
 
+    edge = lambda c: (start + 1 + c) * T
+    # each top-plate control closes in the gap before its set samples and opens at its sample
+    ta = ramp(time, edge(1) + 0.2e-9, edge(1) + 0.6e-9) - ramp(time, edge(0) + 11e-9,
+                                                            edge(0) + 11.5e-9)
+    tb = ramp(time, edge(2) + 0.2e-9, edge(2) + 0.6e-9) - ramp(time, edge(1) + 11e-9,
+                                                            edge(1) + 11.5e-9)
     return {"time": time, "rst": rst, "sumd": sumd, "outd": np.zeros_like(time),
-            "heldA": steps(held_a), "heldB": steps(held_b)}
+            "ta": ta, "tb": tb, "heldA": steps(held_a), "heldB": steps(held_b)}
 
 
 def test_readings_take_each_value_at_its_instant():
     start = 3
     edge = lambda c: (start + 1 + c) * T
-    # A: previous state until its sampling starts, new sample from the next gap on; the value
-    # changes right at the edge, so reading after it would be caught
-    held_a = [(0.0, 0.43), (edge(0), 0.2), (edge(1) + 1e-9, 0.1001), (edge(1) + 9.5e-9, 0.3)]
-    held_b = [(0.0, -0.36), (edge(1), 0.05), (edge(2) + 1e-9, 0.188), (edge(2) + 9.5e-9, 0.3)]
+    # A: previous state until its sampling starts, its new sample only around the instant tA
+    # falls through 10 % of vdd (0.56 ns after the edge), then moved by the other set's clear
+    held_a = [(0.0, 0.43), (edge(0), 0.2), (edge(1) + 0.5e-9, 0.1001), (edge(1) + 0.6e-9, 0.3)]
+    # B: the last residue until cycle 0, where it floats and A's clear moves its plates, then
+    # its R1 sample likewise
+    held_b = [(0.0, -0.36), (edge(0), 0.0), (edge(1), 0.05), (edge(2) + 0.5e-9, 0.188),
+              (edge(2) + 0.6e-9, 0.3)]
     wave = synthetic(start, held_a, held_b, [0.001, 0.004, 0.002], [1e-5, 4e-5, 3e-5])
     r = memory.readings(wave, start, VDD)
     assert r["a_previous"] == pytest.approx(0.43)
@@ -60,7 +79,10 @@ def test_readings_take_each_value_at_its_instant():
     assert [v for _, v in r["sum_peak"]] == pytest.approx([0.004, 0.002], rel=2e-2)
     assert [t - edge(c) for c, (t, _) in zip((2, 3), r["sum_peak"])] == \
         pytest.approx([3e-9, 3e-9], abs=0.06e-9)
+    # read 1 ns before rst starts to fall, ahead of the 5 mV kick
     assert [v for _, v in r["sum_end"]] == pytest.approx([1e-5, 4e-5, 3e-5], rel=2e-2)
+    assert [t - edge(c) for c, (t, _) in zip((1, 2, 3), r["sum_end"])] == \
+        pytest.approx([8.6e-9] * 3, abs=1e-12)
     assert r["gap_ns"] == pytest.approx([8.0, 8.0], abs=1e-3)
 
 
@@ -70,8 +92,17 @@ def test_readings_start_cycle_1_at_the_edge_after_a_held_reset():
     c0 = (start + 1) * T
     wave["rst"][(wave["time"] >= c0) & (wave["time"] < c0 + T + 3e-9)] = VDD
     r = memory.readings(wave, start, VDD)
-    assert r["sum_end"][0][0] == pytest.approx(c0 + T + 10e-9, abs=0.06e-9)
+    assert r["sum_end"][0][0] == pytest.approx(c0 + T + 8.6e-9, abs=1e-12)
     assert r["gap_ns"] == pytest.approx([8.0, 8.0], abs=0.06)
+
+
+def test_readings_refuse_a_top_plate_that_never_opens():
+    start = 3
+    wave = synthetic(start, [(0.0, 0.1)], [(0.0, 0.1)], [1e-3] * 3, [1e-5] * 3)
+    for name in ("ta", "tb"):
+        stuck = dict(wave, **{name: np.full_like(wave["time"], VDD)})
+        with pytest.raises(sim.SimError):
+            memory.readings(stuck, start, VDD)
 
 
 def test_readings_refuse_a_reset_that_never_ends():

@@ -9,8 +9,11 @@ SOURCES = ["tb/puck_model_tb.sv", "model/puck_adc.sv", "rtl/puck_seq.sv"]
 CHECK = logic.ROOT / "tests/cases/model_check.txt"
 
 
+OPTIONAL = {"dac_zero_a": 0.0, "dac_zero_b": 0.0}
+
+
 def read_params(path):
-    params = {}
+    params = dict(OPTIONAL)
     for line in path.read_text().splitlines():
         if line.strip() and not line.startswith("#"):
             key, value = line.split()
@@ -23,6 +26,7 @@ def write_params(path, **changes):
     for line in CHECK.read_text().splitlines():
         key = line.split()[0] if line.strip() and not line.startswith("#") else None
         text.append(f"{key} {changes.pop(key)}" if key in changes else line)
+    text += [f"{key} {changes.pop(key)}" for key in list(changes) if key in OPTIONAL]
     assert not changes, f"unknown parameters {changes}"
     path.write_text("\n".join(text) + "\n")
     return path
@@ -62,7 +66,8 @@ def reference(p, inputs):
         c = p["c_b"] if set_b else p["c_a"]
         if cycle1:
             g, c = g * (1 + p["cycle1_gain"]), c + p["cycle1_offset"]
-        return stage.stage_residue(v, k, g, p["beta3"], p["eps"], c, vref) + p["mu"] * prior
+        zero = p["dac_zero_b"] if set_b else p["dac_zero_a"]
+        return stage.stage_residue(v, k, g, p["beta3"], p["eps"], c, vref, zero) + p["mu"] * prior
 
     def decide(v, shifted=False):
         return stage.decide(v, shifted, p["offset_h"], p["offset_l"], vref)
@@ -124,7 +129,7 @@ def test_memory_and_lag_terms(model, tmp_path):
     # memory carries a residue's error into the next conversion, amplified about mu G^13 / 2,
     # so mu stays below 1e-3 here to keep rounding from growing from one conversion to the next
     path = write_params(tmp_path / "memory.txt", mu=2e-4, mu_in=1e-4, lag0=20e-9,
-                        lag1=-5e-9, lag2=80e-9)
+                        lag1=-5e-9, lag2=80e-9, dac_zero_a=4e-4, dac_zero_b=-3e-4)
     p = read_params(path)
     rng = np.random.default_rng(5)
     inputs = [(v, s, d) for (v, s, _), d in
@@ -132,7 +137,7 @@ def test_memory_and_lag_terms(model, tmp_path):
     got = run_model(model, path, inputs)
     compare(got, reference(p, inputs))
     # each term moves the residues by far more than 1 uV
-    for term in ("mu", "mu_in", "lag0", "lag1", "lag2"):
+    for term in ("mu", "mu_in", "lag0", "lag1", "lag2", "dac_zero_a", "dac_zero_b"):
         p_without = dict(p, **{term: 0.0})
         moved = max(abs(x - y) for a, b in zip(got, reference(p_without, inputs))
                     for x, y in zip(a[1], b[1]))

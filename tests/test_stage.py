@@ -17,6 +17,12 @@ def test_flip_around_dac_term_r5():
     assert stage.mdac_residue(0.1, +1) == pytest.approx(2 * (0.1 - 0.25))
 
 
+def test_middle_level_offset_applies_at_k_zero_only():
+    for k in (-1, 1):
+        assert stage.stage_residue(0.3 * k, k, 1.9, zero=1e-3) == pytest.approx(1.9 * 0.05 * k)
+    assert stage.stage_residue(0.1, 0, 1.9, zero=1e-3) == pytest.approx(0.191)
+
+
 def test_stage_residue_matches_mdac_for_equal_caps():
     for vin in (-0.4, -0.1, 0.0, 0.2, 0.45):
         for k in (-1, 0, 1):
@@ -138,3 +144,156 @@ def test_joint_fit_rejects_garbled_points():
         stage.fit_sets([("A", 0.1, 0, 0.2)] * 3)
     with pytest.raises(ValueError):
         stage.fit_sets([("A", float("nan"), k, 0.1) for k in (-1, 0, 1)] * 3)
+
+
+SWEEP_TRUTH = dict(A=1.881, B=1.876, beta3=-0.04, eps=0.002, c_a=2e-4, c_b=-1e-4, mu=8e-4,
+                   mu_in=3e-4, cycle1_gain=-1.5e-3, cycle1_offset=0.3e-3, z_a=5e-4, z_b=-1e-4)
+
+
+def sweep_rows(truth, groups, vref=0.25 * 2):
+    """Amplifications of a sweep through the model's stage, memory and cycle-1 terms included,
+    with the held charges kept as puck_adc.sv keeps them."""
+    held, prior, rows = {"A": 0.0, "B": 0.0}, {"A": 0.0, "B": 0.0}, []
+    for vin, ks in groups:
+        v = vin
+        for cycle, k in enumerate(ks, start=1):
+            amp, smp = ("A", "B") if cycle % 2 else ("B", "A")
+            x = v - k * vref / 2
+            zero = truth["z_" + amp.lower()] * (1 - abs(k))
+            if cycle == 1:
+                before = held["A"]
+                g = truth["A"] * (1 + truth["cycle1_gain"])
+                r = (g * (x + truth["mu_in"] * before) + truth["beta3"] * x ** 3
+                     + truth["eps"] * k * vref / 2 + truth["c_a"] + truth["cycle1_offset"] + zero)
+            else:
+                before = prior[amp]
+                r = (truth[amp] * x + truth["beta3"] * x ** 3 + truth["eps"] * k * vref / 2
+                     + truth["c_" + amp.lower()] + truth["mu"] * before + zero)
+            rows.append((amp, x, k, r, cycle, before))
+            held[amp] = (r + k * vref) / 2
+            prior[smp], held[smp] = held[smp], r
+            v = r
+    return rows
+
+
+def sweep_groups():
+    rng = np.random.default_rng(4)
+    groups = []
+    for _ in range(8):
+        k1 = int(rng.integers(-1, 2))
+        x1 = rng.uniform(-0.2325, 0.2325)
+        ks, v = [k1], 1.88 * x1
+        for _ in range(4):
+            ks.append(stage.decide(v))
+            v = 1.88 * (v - ks[-1] * 0.25)
+        groups.append((x1 + k1 * 0.25, ks))
+    return groups
+
+
+def test_sweep_fit_recovers_memory_and_cycle1_terms():
+    rows = sweep_rows(SWEEP_TRUTH, sweep_groups())
+    fits = stage.fit_sweep(rows)
+    a, b = fits["A"], fits["B"]
+    assert a["beta1"] == pytest.approx(1.881, abs=1e-6) and b["beta1"] == pytest.approx(1.876, abs=1e-6)
+    assert a["c"] == pytest.approx(2e-4, abs=1e-7) and b["c"] == pytest.approx(-1e-4, abs=1e-7)
+    assert a["beta3"] == pytest.approx(-0.04, abs=1e-5) and a["eps"] == pytest.approx(0.002, abs=1e-6)
+    assert a["mu"] == pytest.approx(8e-4, abs=1e-6)
+    assert a["zero"] == pytest.approx(5e-4, abs=1e-7) and b["zero"] == pytest.approx(-1e-4, abs=1e-7)
+    assert a["cycle1_gain"] == pytest.approx(-1.5e-3, abs=1e-6)
+    assert a["cycle1_offset"] == pytest.approx(0.3e-3, abs=1e-7)
+    # the vin sample's memory enters multiplied by the gain: first order, so 1 % is enough
+    assert a["mu_in"] == pytest.approx(3e-4, rel=1e-2)
+    assert a["rms_all"] < 1e-6 and a["points"] == len(rows)
+
+
+def test_sweep_fit_sees_the_sign_of_each_memory():
+    flipped = dict(SWEEP_TRUTH, mu=-8e-4, mu_in=-3e-4)
+    fits = stage.fit_sweep(sweep_rows(flipped, sweep_groups()))
+    assert fits["A"]["mu"] == pytest.approx(-8e-4, abs=1e-6)
+    assert fits["A"]["mu_in"] == pytest.approx(-3e-4, rel=1e-2)
+    swapped = dict(SWEEP_TRUTH, A=1.876, B=1.881, z_a=-1e-4, z_b=5e-4)
+    fits = stage.fit_sweep(sweep_rows(swapped, sweep_groups()))
+    assert fits["A"]["beta1"] == pytest.approx(1.876, abs=1e-6)
+    assert fits["B"]["beta1"] == pytest.approx(1.881, abs=1e-6)
+    assert fits["A"]["zero"] == pytest.approx(-1e-4, abs=1e-7)
+    assert fits["B"]["zero"] == pytest.approx(5e-4, abs=1e-7)
+
+
+def test_sweep_fit_rejects_garbled_rows():
+    rows = sweep_rows(SWEEP_TRUTH, sweep_groups())
+    with pytest.raises(ValueError):
+        stage.fit_sweep(rows[:8])                                  # too few points
+    with pytest.raises(ValueError):
+        stage.fit_sweep([r[:5] for r in rows])                     # no prior column
+    with pytest.raises(ValueError):
+        stage.fit_sweep([("B",) + r[1:] if r[0] == "A" else r for r in rows])   # one set
+    with pytest.raises(ValueError):
+        stage.fit_sweep([(r[0], r[1], r[2], float("nan"), r[4], r[5]) for r in rows])
+    with pytest.raises(ValueError):                                # set A in an even cycle
+        stage.fit_sweep([(r[0], r[1], r[2], r[3], r[4] + 1, r[5]) for r in rows])
+    with pytest.raises(ValueError):                                # no cycle 1 at all
+        stage.fit_sweep([r for r in rows if r[4] > 1])
+
+
+def lag_record(tau, count=64, cycles=31, peak=0.4456, fin=121.09e3, gain=1.0, offset=0.0):
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    t = phase / (2 * np.pi * fin)
+    v = peak * np.sin(phase)
+    # the sample of each instant, taken tau(v) earlier, solved by a few fixed-point steps
+    held = v
+    for _ in range(6):
+        held = peak * np.sin(2 * np.pi * fin * (t - tau(held)))
+    return phase, gain * held + offset, peak, 2 * np.pi * fin
+
+
+def test_lag_fit_recovers_a_known_lag():
+    lag = (2e-9, 30e-12, -150e-12)
+    phase, held, peak, omega = lag_record(lambda v: lag[0] + lag[1] * v + lag[2] * v * v,
+                                          gain=0.999, offset=1e-4)
+    fit = stage.fit_lag(phase, held, peak, omega)
+    assert fit["lag0"] == pytest.approx(lag[0], rel=1e-3)
+    assert fit["lag1"] == pytest.approx(lag[1], rel=0.02)
+    assert fit["lag2"] == pytest.approx(lag[2], rel=0.02)
+    assert fit["gain"] == pytest.approx(0.999, abs=1e-5)
+    assert fit["offset"] == pytest.approx(1e-4, abs=1e-7)
+
+
+def test_lag_fit_sees_the_sign_of_the_signal_dependent_terms():
+    for lag1, lag2 in ((30e-12, 150e-12), (-30e-12, -150e-12)):
+        phase, held, peak, omega = lag_record(lambda v: 1e-9 + lag1 * v + lag2 * v * v)
+        fit = stage.fit_lag(phase, held, peak, omega)
+        assert fit["lag1"] == pytest.approx(lag1, rel=0.02)
+        assert fit["lag2"] == pytest.approx(lag2, rel=0.02)
+
+
+def test_lag_fit_rejects_garbled_input():
+    phase, held, peak, omega = lag_record(lambda v: 1e-9)
+    with pytest.raises(ValueError):
+        stage.fit_lag(phase[:5], held[:5], peak, omega)
+    with pytest.raises(ValueError):
+        stage.fit_lag(phase, held[:-1], peak, omega)
+    with pytest.raises(ValueError):
+        stage.fit_lag(phase, np.where(phase > 1, np.nan, held), peak, omega)
+    with pytest.raises(ValueError):
+        stage.fit_lag(phase, held, -peak, omega)
+
+
+def test_sweep_residue_reproduces_the_rows():
+    rows = sweep_rows(SWEEP_TRUTH, sweep_groups())
+    fits = stage.fit_sweep(rows)
+    for r in rows:
+        assert stage.sweep_residue(fits, r) == pytest.approx(r[3], abs=1e-9)
+
+
+def test_gain_change_finds_a_pure_gain_and_flags_the_rest():
+    rows = sweep_rows(SWEEP_TRUTH, sweep_groups())
+    fits = stage.fit_sweep(rows)
+    scaled = [r[:3] + (r[3] * (1.002 if r[0] == "A" else 0.999),) + r[4:] for r in rows]
+    got = stage.gain_change(fits, scaled)
+    assert got["A"][0] == pytest.approx(1.002, abs=1e-9) and got["A"][1] < 1e-9
+    assert got["B"][0] == pytest.approx(0.999, abs=1e-9) and got["B"][1] < 1e-9
+    # an offset is no gain change: it stays in the residual
+    shifted = [r[:3] + (r[3] + 1e-3,) + r[4:] for r in rows]
+    assert min(rms for _, rms in stage.gain_change(fits, shifted).values()) > 3e-4
+    with pytest.raises(ValueError):
+        stage.gain_change(fits, [r for r in rows if r[0] == "A"])

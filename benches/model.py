@@ -1,0 +1,265 @@
+"""model bench: the real-number model with the calibration engine, parameters from block runs."""
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import logic, sample, sim, sweep
+from model import estimator, spectrum, stage
+
+ROOT = sim.ROOT
+SNDR_TB = ["tb/puck_sndr_tb.sv", "model/puck_adc.sv", "rtl/puck_seq.sv", "rtl/puck_cal.sv"]
+RECORD = 4096
+RECORD_CYCLES = 1999          # coherent, near fs/2
+CAL_BLOCK = 12                # 2^17 conversions of calibration
+FINAL_BLOCK = 14              # 2^19: the final coefficients
+
+# Parameters that no block run of this bench gives, with their source
+TYPED = [
+    ("offset_h", 0.1e-3, "comparator H's mean offset (offset bench, tt, mean of 30 samples)"),
+    ("offset_l", -0.5e-3, "comparator L's mean offset (offset bench, tt, mean of 30 samples)"),
+    ("offset_sigma", 7.2e-3, "offset sigma 7.2 mV (offset bench, tt, 30 samples, schematic), "
+     "used at every corner"),
+    ("comp_noise", 0.73e-3, "comparator noise 0.73 mV rms, the largest .noise estimate (ff; "
+     "0.53-0.58 mV at tt), used at every corner"),
+    ("amp_noise", 0.175e-3, "amplifier noise 0.175 mV rms a residue at the output, from the "
+     "noise budget of 1.2e-8 V^2 input-referred over all cycles; no .noise run feeds it yet"),
+    ("ktc_noise", 64.4e-6, "vin sample's kT/C on 2 pF a side at 300 K, computed"),
+    ("cap_match", 1.0, "cap_cmim mismatch 1 %um (kit), drawn with seed_mismatch"),
+    ("cap_side", 12.86, "unit capacitor side, um"),
+    ("cap_units", 4, "units a capacitor"),
+    ("seed_mismatch", 1, "fixed seed"),
+    ("seed_noise", 1, "fixed seed"),
+]
+
+
+def say(text):
+    print(f"# {text}", flush=True)
+
+
+# ---- block runs ----
+
+def deck_params(path):
+    """The numeric '.param name = value' lines of a deck."""
+    out = {}
+    for line in Path(path).read_text().splitlines():
+        m = re.match(r"^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)([a-zA-Z]*)\s*$", line.strip())
+        if m:
+            scale = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3}.get(m.group(3).lower())
+            if scale is None:
+                raise ValueError(f"{path}: unit {m.group(3)!r} of {m.group(1)} not understood")
+            out[m.group(1)] = float(m.group(2)) * scale
+    return out
+
+
+def run_sample(folder="sample", stop=None):
+    """The sampling bench's deck through the corner's header and netlist; returns its lag fit."""
+    source = ROOT / "benches/sample.sp"
+    lines = source.read_text().splitlines()
+    text = "\n".join([lines[0], f".include {sim.env('SIGNOFF_HEADER')}",
+                      f".include {sim.env('SIGNOFF_NETLIST')}"] + lines[1:]) + "\n"
+    out = Path(sim.env("SIGNOFF_DIR")) / folder
+    out.mkdir(exist_ok=True)
+    deck = out / "sample.sp"
+    deck.write_text(text)
+    sim.run(deck, stop=stop)
+    return lag_fit(out / "sample.txt", deck_params(source))
+
+
+def lag_fit(path, params):
+    """Lag of the vin sample fitted on the sampling bench's record."""
+    try:
+        cycles, values = sample.read_samples(path)
+    except sample.SampleError as err:
+        raise sim.SimError(str(err)) from None
+    for key in ("amp", "tconv", "nconv", "ncycles"):
+        if key not in params:
+            raise sim.SimError(f"the sampling deck has no .param {key}")
+    if cycles != params["ncycles"] or len(values) != params["nconv"]:
+        raise sim.SimError("the sample record does not match the deck's parameters")
+    phase = 2 * math.pi * cycles * np.arange(len(values)) / len(values)
+    omega = 2 * math.pi * cycles / (len(values) * params["tconv"])
+    return stage.fit_lag(phase, values, 2 * params["amp"], omega)
+
+
+# ---- parameter file ----
+
+def parameters(fits, lag):
+    """(key, value, source) of every parameter of model/puck_adc.sv."""
+    a, b = fits["A"], fits["B"]
+    sweep_note = (f"MDAC sweep at this corner, joint fit of {a['points']} amplifications "
+                  f"({a['rms_all'] * 1e3:.3f} mV rms)")
+    lag_note = f"sampling bench at this corner, fit residual {lag['rms'] * 1e6:.1f} uV rms"
+    rows = [
+        ("vref", stage.VREF, "reference, V"),
+        ("beta1_a", a["beta1"], f"set A gain, cycles 3 on: {sweep_note}"),
+        ("beta1_b", b["beta1"], "set B gain: sweep"),
+        ("beta3", a["beta3"], "cubic term, shared: sweep"),
+        ("eps", a["eps"], "DAC weight error: sweep"),
+        ("c_a", a["c"], "set A offset, V: sweep"),
+        ("c_b", b["c"], "set B offset, V: sweep"),
+        ("dac_zero_a", a["zero"], "set A's extra offset with its DAC at vcm (k = 0), V: sweep"),
+        ("dac_zero_b", b["zero"], "set B's extra offset with its DAC at vcm (k = 0), V: sweep"),
+        ("cycle1_gain", a["cycle1_gain"], "cycle 1's gain over set A's later cycles: sweep"),
+        ("cycle1_offset", a["cycle1_offset"], "cycle 1's extra offset, V: sweep"),
+        ("mu", a["mu"], "memory of a set's previous charge in its residue sample: sweep"),
+        ("mu_in", a["mu_in"], "memory of set A's charge in the vin sample: sweep"),
+        ("lag0", lag["lag0"], f"sampling lag, s: {lag_note}"),
+        ("lag1", lag["lag1"], "sampling lag, s/V: sampling bench"),
+        ("lag2", lag["lag2"], "sampling lag, s/V^2: sampling bench"),
+    ]
+    return rows + TYPED
+
+
+def write_parameters(path, corner, rows):
+    text = [f"# puck_adc parameters at {corner}, written by the model bench (python3 -m benches.model)"]
+    for key, value, source in rows:
+        text.append(f"# {source}")
+        text.append(f"{key} {value:.9g}")
+    Path(path).write_text("\n".join(text) + "\n")
+    return Path(path)
+
+
+def block_runs():
+    """Sweep and sampling bench side by side; returns the parameter rows and the sweep's fit."""
+    (rows, fits), lag = sim.run_together([
+        lambda stop: sweep.run_sweep(sweep.GROUPS, "sweep", stop),
+        lambda stop: run_sample("sample", stop)])
+    for s in ("A", "B"):
+        f = fits[s]
+        say(f"set {s}: beta1 {f['beta1']:.6f} c {f['c'] * 1e3:+.4f} mV, middle-level offset "
+            f"{f['zero'] * 1e3:+.4f} mV, fit {f['rms'] * 1e3:.4f} mV rms")
+    f = fits["A"]
+    say(f"beta3 {f['beta3']:.5f} eps {f['eps']:.6f} mu {f['mu']:.3e} mu_in {f['mu_in']:.3e} "
+        f"cycle1_gain {f['cycle1_gain']:.3e} cycle1_offset {f['cycle1_offset'] * 1e3:+.4f} mV, "
+        f"{f['left_out']} points beyond the linear swing")
+    say(f"lag {lag['lag0'] * 1e12:.2f} ps {lag['lag1'] * 1e12:+.2f} ps/V {lag['lag2'] * 1e12:+.2f} "
+        f"ps/V^2, sample gain {lag['gain']:.6f}, fit {lag['rms'] * 1e6:.2f} uV rms")
+    for r in rows:
+        say("sweep point " + " ".join(str(v) if isinstance(v, str) else f"{v:.6g}" for v in r))
+    return parameters(fits, lag), fits
+
+
+# ---- model runs ----
+
+RECORD_HEAD = re.compile(r"^# record (\d+) cycles (\d+) log_block (\d+) calibrated on (\w+)\s*$")
+ENGINE_HEAD = re.compile(r"^# engine eta1 (\d+) eta3 (-?\d+) cal_done ([01]) after (\d+) conversions\s*$")
+
+
+class Record:
+    """Decisions of a recorded sine and the engine's coefficients at the start of the record."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise sim.SimError(f"{path}: no record")
+        lines = path.read_text().splitlines()
+        heads = [RECORD_HEAD.match(ln) for ln in lines[:1]] + [ENGINE_HEAD.match(ln) for ln in lines[1:2]]
+        if len(lines) < 2 or not all(heads):
+            raise sim.SimError(f"{path}: the first two lines are not the record's and engine's heads")
+        self.count, self.cycles, self.log_block = (int(heads[0].group(i)) for i in (1, 2, 3))
+        self.shape = heads[0].group(4)
+        self.e1, self.e3, done, self.took = (int(heads[1].group(i)) for i in (1, 2, 3, 4))
+        self.done = bool(done)
+        rows = []
+        for n, line in enumerate(lines[2:], start=3):
+            words = line.split()
+            if len(words) != 15 or words[0] not in ("0", "1") or any(
+                    w not in ("-1", "0", "1") for w in words[1:]):
+                raise sim.SimError(f"{path}:{n}: not 'sh d1 .. d14': {line[:60]!r}")
+            rows.append([int(w) for w in words])
+        if len(rows) != self.count:
+            raise sim.SimError(f"{path}: {len(rows)} conversions, the head says {self.count}")
+        rows = np.array(rows, dtype=np.int64)
+        if rows[:, 0].any():
+            raise sim.SimError(f"{path}: a conversion of the record has D1 shifted")
+        self.d = rows[:, 1:]
+
+    def codes(self, e1=None, e3=None):
+        """Codes as the engine emits them: rebuilt with its coefficients (or others given) once
+        calibrated, radix 2 before."""
+        if e1 is None and not self.done:
+            return self.radix2()
+        coef = estimator.Coefficients.derive(self.e1 if e1 is None else e1,
+                                             self.e3 if e3 is None else e3)
+        return estimator.to_code(estimator.rebuild(self.d, coef))
+
+    def radix2(self):
+        return estimator.radix2_code(self.d)
+
+    def coefficients(self):
+        """(E1, E3) that the engine applies at the end of the calibration."""
+        if self.done:
+            return self.e1, self.e3
+        return estimator.DEFAULTS.e1, 0
+
+
+def build_tb(folder, log_block):
+    return logic.build("verilator", "puck_sndr_tb", SNDR_TB, Path(folder) / f"verilator{log_block}",
+                       {"LOG_BLOCK": log_block})
+
+
+def run_tb(run_cmd, params, shape, path, log):
+    """One calibration and record; returns the Record."""
+    args = dict(params=params, shape=shape, out=path, record=RECORD, cycles=RECORD_CYCLES)
+    code, text = logic.simulate(run_cmd, args, log, timeout_s=600)
+    if code != 0 or "done" not in text.split():
+        tail = " | ".join(text.strip().splitlines()[-3:])
+        raise sim.SimError(f"the model run ({shape}) failed with exit {code}: {tail} (log {log})")
+    return Record(path)
+
+
+def figures(sine, noise, final):
+    """The bench's figures from the three records, as (name, value) in print order."""
+    out = []
+    sndr_sine = spectrum.sndr_db(sine.codes(), RECORD_CYCLES)
+    sndr_noise = spectrum.sndr_db(noise.codes(), RECORD_CYCLES)
+    radix2 = spectrum.sndr_db(sine.radix2(), RECORD_CYCLES)
+    held_final = spectrum.sndr_db(sine.codes(*final.coefficients()), RECORD_CYCLES)
+    e1, e3 = estimator.eta(sine.e1, sine.e3)
+    out += [("sndr_db", sndr_sine), ("sndr_db", sndr_noise),
+            ("sndr_gain_db", sndr_sine - radix2),
+            ("settle_db", abs(sndr_sine - held_final)),
+            ("sfdr_db", spectrum.sfdr_db(sine.codes(), RECORD_CYCLES)),
+            ("sndr_radix2_db", radix2),
+            ("sndr_final_db", held_final),
+            ("eta1", e1), ("eta3", e3),
+            ("cal_done", int(sine.done and noise.done and final.done))]
+    return out
+
+
+def model_runs(folder, params):
+    """Builds the testbench at both schedules and runs the three calibrations."""
+    # one build at a time: each already compiles on two jobs
+    builds = [build_tb(folder, CAL_BLOCK), build_tb(folder, FINAL_BLOCK)]
+
+    def job(key, run_cmd, shape):
+        return lambda stop: run_tb(run_cmd, params, shape, folder / f"{key}.txt",
+                                   folder / f"{key}.log")
+
+    sine, noise = sim.run_together([job("sine17", builds[0], "sine"),
+                                    job("noise17", builds[0], "noise")])
+    final, = sim.run_together([job("sine19", builds[1], "sine")])
+    for key, rec in (("sine", sine), ("noise", noise), ("final", final)):
+        e1, e3 = estimator.eta(rec.e1, rec.e3)
+        say(f"{key}: calibrated on {rec.shape} in {rec.took} conversions (2^{rec.log_block + 5} "
+            f"scheduled): eta1 {e1:.6f} eta3 {e3:.6f}")
+    return sine, noise, final
+
+
+def main():
+    name, _ = sim.corner()
+    folder = Path(sim.env("SIGNOFF_DIR"))
+    rows, fits = block_runs()
+    params = write_parameters(folder / f"model_{name}.txt", name, rows)
+    say(f"parameters in {params}")
+    for key, value in figures(*model_runs(folder, params)):
+        print(f"{key} = {value:.6g}")
+    print(f"fit_rms_mv = {fits['A']['rms_all'] * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sim.bench_main("model", main)

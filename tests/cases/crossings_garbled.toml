@@ -1,0 +1,3 @@
+include = "crossings_limits.toml"
+[[corner]
+name = "x"

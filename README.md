@@ -108,6 +108,9 @@ and runs `make check`. Other targets:
 | `make conv-stream` | runs `conv` at tt and records its decisions in `tests/cases/conv_tt_stream.txt` for the logic bench's replay (generated) |
 | `make corners` | runs every bench at tt, ss and ff one after another |
 | `make cpu` | tabulates ngspice's analysis time (elapsed) of each bench and corner of the last `signoff run` |
+| `make crossings` | runs each block's shortest bench at the four crossings, outside CI (`doc/crossings.md`) |
+| `make gain-doubled` | the MDAC sweep at ss with the nominal and a doubled clock period (design review R8), outside CI |
+| `make plots` | redraws the datasheet's plots in `doc/` from the last `signoff run` (needs matplotlib; generated, committed) |
 
 The project needs the sign-off command **`signoff`** (installed on this kind of machine; `signoff
 help`). `make check` runs `signoff run` whole on each configuration in `signoff/` and prints the wall
@@ -121,9 +124,9 @@ time and the CPU time summed over its runs. The last line of each run is the ver
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `ota`, `cmfb`, `bias`, `comp`, `caparray`, `sw`, `insw`, `clkgen`; `puck_seq` (generated stdcell netlist); the levels `puck_mdac` and `puck_core` |
 | `layout/` | one Magic Tcl script a drawn block (`caparray`, `ota`, `cmfb`, `sw`) |
-| `benches/` | ngspice decks and the command benches `gain`, `conv`, `logic`, `flow` |
-| `model/` | `stage.py` (stage equations, fit, rebuild), `estimator.py` (fixed-point estimator), `puck_adc.sv` (real-number model) |
+| `benches/` | ngspice decks and the command benches `gain`, `conv`, `memory`, `model`, `logic`, `flow`; the crossings' configuration and runner |
+| `model/` | `stage.py` (stage equations, fits, rebuild), `estimator.py` (fixed-point estimator), `puck_adc.sv` (real-number model), `spectrum.py` (SNDR, SFDR) |
 | `rtl/`, `tb/`, `flow/` | the sequencer and the calibration engine, their testbenches, the OpenROAD flow set-up |
 | `signoff/` | `puck.toml` (every locked row), `core.toml` (the drawn blocks), the locked limits' copy, the open items |
-| `doc/` | design notes, clock phases and ports, the review table `design_review.rst`, layout pictures |
+| `doc/` | the datasheet, design notes, clock phases and ports, the crossings, the review table `design_review.rst`, plots and layout pictures (`plots.py` draws the plots) |
 | `tests/` | unit tests, test inputs (`cases/`), planted faults (`faults/`) |

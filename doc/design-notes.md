@@ -155,6 +155,23 @@ name the run that made them; all are schematic simulations unless said otherwise
     converged down to 2.5e-21 s). Ideal resistors in place of the three rppd resistors did not
     move it, so the resistor model is not the cause.
 
+- **The start-up deck stopped at two crossings.** At ss_hv (1.32 V, −20 C) and tt with wcs
+  passives, `startup` ended with 'timestep too small' at 1.858 us (refp) and 3.143 us (refn),
+  0.3–0.4 ns after a clk edge (`make crossings`, tree of 09:43 with the committed sw and clkgen).
+  The committed bias cell stops tt_wcs at the same instant, so the bias change is not the cause.
+  With the present sw and clkgen the deck ran through at both (1.86 and 2.43 us).
+- **A crossings run on a shared tree mixes netlists.** cells/bias.spice changed four minutes into
+  the first run, so two of the four gain runs used the old bias. Fix: the script records the md5
+  of every input at each run's start and of each netlist it ran, and `--merge` combines a rerun
+  with the first record.
+- **The start-up deck stopped at ss with the new sw, clkgen and bias** (3.43 us, node refp,
+  0.3 ns after a clock edge; tt and ff ran through). The same deck with KLU ran through at tt, ss
+  and ff (2.43, 2.14 and 2.43 us), and so did a 0.25 ns step cap at ss. The deck uses KLU, which
+  costs no more than the default solver here (578 s of analysis time at ss).
+- **The staircase's first level was converted before the common mode had settled.** rst_n rose
+  2.14 us after the supply ramp and the first conversion began at 2.29 us, where start-up takes
+  2.43 us at ff; that level's R1 read 2.9–3.9 mV off the model at ff while every later level stayed
+  within 1.1 mV (conv, ff, new cells). Fix in the bench: rst_n rises at 3.0 us.
 - **CPU of the whole run.** `.ci/run` on a clean clone (2026-12-21) took 54 minutes; `signoff run
   signoff/puck.toml` 53 minutes wall and 404 CPU-minutes summed over its runs on 8 cores, against
   a budget of 45 minutes and 360 CPU-minutes (signoff/pending: `ci-time`); core.toml 32 s. The
@@ -195,6 +212,13 @@ name the run that made them; all are schematic simulations unless said otherwise
   rest of the offset is the tail mirror's balance point. The extracted cmfb with 50 fF already
   read +5.1 mV at ff, because its plate parasitics share the injected charge.
 
+- **The bias references moved the output common mode by 4.7 mV sigma** (design review D3;
+  bias_match, 30 samples). Cause: the vbp branch's single fingers XMR4 (3 um²) and XMP1 (2.5 um²)
+  set the amplifier's 26 uA of load current against its tail, and the CMFB takes the difference
+  onto the common mode. Making the other branches four times longer and wider moved nothing. Fix:
+  six unit fingers at 6 uA (2.52 mV sigma at tt, ss and ff; the amplifier's own part 0.85 mV),
+  +6 uW at tt.
+
 ## Loop bench
 
 - **The loop bench's operating point failed at tt** once the vcmi decoupling in its load got the
@@ -234,6 +258,43 @@ name the run that made them; all are schematic simulations unless said otherwise
   gap's RC crossing, after a 2 ns step over the quiet part of the gap. Reference decoupling as in
   puck_core made the tt run stop at refp instead. Fix in the bench: a breakpoint source that
   keeps steps at 1 ns from 2 to 14 ns after each rising edge; the 2 ns cap and trtol 20 stay.
+
+- **The memory rows failed on the converter's netlist because of where the bench read the
+  sample.** The whole run of 2026-12-21 read 1.49e-3 (R1) and 5.0e-4 (vin) at tt. Set A's held
+  voltage, computed from its plate voltages and its two 1 pF capacitors, was the same in both runs
+  when its top plates opened and then moved by −436 uV while A floated, at the moment set B was
+  cleared; R1 moved by +256 uV, not by the −805 uV that the stage gain would give. Cause: the
+  extracted array couples the two sets (tAp to tBp 3.3 fF, to csBp and cfBp 0.29 fF each), so the
+  other set's clear moves a floating set's plates without moving its charge, and the bench read
+  each sample 1 ns before the end of the following gap, after that clear. Fix in the bench: each
+  sample is read as its top-plate control falls through 10 % of vdd, while all its plates are
+  still driven. On the same extracted cells: 1.1e-8 (vin) and 3.6e-4 (R1) at tt. An
+  all-schematic run with insw in met every figure (4.7e-9, 1.4e-7), so insw is not a cause.
+- **The summing-node figure read the end of the gap, not the reset.** The summing-node difference
+  fell from its 9 mV kick to 5 uV at tt, but it was read at the 50 % crossing of `rst`, after the
+  end of the clear and while the reset switches opened; both kick the summing nodes by about
+  0.9 mV through the extracted sw wiring (rstb 1.40 fF to sumn and 0.75 fF to sump, clrAb 0.53 fF
+  to sump). That kick is a fixed offset of each set, the same in both runs. Fix in the bench: the
+  end value is read 1 ns before `rst` falls through 90 % of vdd. 0.119 of the gap at tt on the
+  same cells (0.59 before).
+- **What is left of the memory on the extracted netlist is the sets' coupling.** B's previous
+  state at A's sample instant rides on the charge that A transfers: 3.6e-4 of B's previous voltage
+  in R1 at tt. Clearing B also in cycle 0 took it to 7.3e-6 at tt but not at ss (4.7e-4), and it
+  would clear B twice before the only residue sample the bench can compare, so it was not kept.
+- **With the wider sampling switch, the output short left the outputs apart for most of the gap
+  at ss.** The output difference decayed with 2.6 ns through one 8u/16u gate, and the cleared set's
+  plates and the summing nodes followed it. Fix: three 8u/16u gates (1.8 kOhm).
+- **rst fell past the flip at ss once its load grew.** With the 8u/16u summing-node short and three
+  output gates on the NOR2 and inverter that drove them, rst reached 10 % of vdd 12.61–12.73 ns
+  after the edge, where the flip closes tY at 12.10 ns, so the reset was still partly on while X's
+  top plates joined the summing node. Fix: rst and rstb from cg_drive (10 % at 12.00 ns).
+- **The summing-node reset is 0.25 of the gap at ss** (open). A 4u/8u short gave 2.96 ns, 8u/16u
+  2.19 ns in the 8.60 ns gap. The tail follows the released set's top-plate difference (0.4–0.6 %
+  of it), which its 12u/24u short clears with about 5 ns at ss (both top plates near vcmi, 2 pF
+  each), through the extracted wiring between each set's top plates and the summing nodes
+  (tAp–sump 9.7 fF, tBp–sump 10.7 fF). A 24u/48u top short took the tail to 2.69 ns with the 4u/8u
+  reset short but costs 28 fF of summing node. What is left to try is in the layout: less coupling
+  between a set's top-plate wiring and the summing-node wiring.
 
 ## Input switch (insw)
 
@@ -276,6 +337,13 @@ name the run that made them; all are schematic simulations unless said otherwise
 - **The sampling switch is 5.6 kOhm at ss** (core_sw, extracted), against the 1 kOhm budget; it
   matches the schematic notes (about 9 kOhm estimated). A bootstrapped or larger switch is the
   remedy. The row stays pending.
+- **The sampling switch was 5.6 kOhm at ss** against 1 kOhm (core_sw, extracted). One 8u/16u gate
+  at 0.55 V and ss is 5.4 kOhm: the NMOS alone 7.0 kOhm, the PMOS alone 37 kOhm, and the same gate
+  in 4u fingers 6.5 kOhm. Fix: six 8u/16u gates a side (0.937 kOhm at ss, extracted). Each
+  column's two risers run side by side, so outp carries 330 fF of wiring instead of 135 fF (csAp
+  and csBp 97–103 fF each), and the stage gain fell by about 0.01. The signal buses were
+  reordered so vcm runs between the summing-node and output buses (outp beside sumn put 14.5 fF
+  on one summing node, 6.1 fF now).
 - **Long buses in the switch block.** A first cut ran all 60 buses over the whole 87 um width
   (1,593 fF of wiring). Trimming each bus to the columns that use it cut that to 885 fF. A tighter
   floor plan (2-finger 16 um PMOS, set A and B buses split) would cut the summing-node and output
@@ -313,6 +381,27 @@ name the run that made them; all are schematic simulations unless said otherwise
   an intermediate engine (6,642 cells in the flow) without the padding took 2,175, 905, 850,
   13, 0 at about 2 min an iteration.
 
+## Settling at ss (design review R8)
+
+- **The ss phase does not settle to a gain term.** The MDAC sweep at ss with the clock period
+  doubled (`make gain-doubled`, extracted core with the sw and clkgen of this page's memory fixes)
+  fits to 0.14 mV rms with no memory or cycle-1 term, while the nominal period leaves 0.57 mV, vin
+  memory 1.0e-2, residue memory 3.3e-3 and a cycle-1 gain of 6.9e-3. Against the nominal fit with
+  one gain factor a set, the doubled run differs by +0.90 % (A) and +1.58 % (B) and leaves 1.92 /
+  1.79 mV rms, so the remainder depends on the set, the cycle and what the set held before. An
+  earlier pair on the cells before those fixes (the clean-clone run's ss sweep against the same
+  deck with the period doubled) gave the same picture: gain 0.9956 (A) and 0.9877 (B), 0.49 /
+  1.15 mV rms left. Cause: the amplification phase at ss ends before the residue settles, and
+  resets alone do not make the start state fixed. Fix: not made; it belongs to the amplifier's
+  gm and the switch loads at ss. The model carries the fitted history terms, so its ss SNDR is what
+  those terms give (signoff/pending: sndr, sndr_gain).
+- **The comparators' valid timing does not explain the sweep against the conversions.** At ss the
+  staircase residues of the clean-clone run depart from its sweep's fit by −2.7 mV per unit of k
+  (least squares over cycles 3–12 of the eight levels). The sweep drove the DAC's valid from a
+  source 3.5 ns after the edge, where the converter's comparators decide after the strobe. The same
+  sweep with valid from its own comparators gave eps 0.002444 against 0.002454, which explains
+  none of it.
+
 ## Model and logic testbench
 
 - **The two simulators read text differently.** Icarus's $sscanf returned 1 where Verilator
@@ -329,3 +418,38 @@ name the run that made them; all are schematic simulations unless said otherwise
   1e-4, which still move the residues by far more than 1 uV.
 - **The sequencer never reset in the harness.** rst_n declared low at time 0 gives no negedge;
   the harness now starts it high and pulls it low.
+- **A middle-level DAC offset in set A.** The sweep fitted with the plan's stage equation left
+  0.23 mV rms at tt (set A 0.29 mV): every set-A point with k = 0 sat 0.2 to 0.45 mV above the
+  fit and every point with k = ±1 0.15 to 0.4 mV below. Cause: set A's residue carries 0.57 mV
+  more offset when its Cs bottom plates sit at vcm than at refp/refn (set B −0.03 mV); not traced
+  to a device yet. Fix: the stage model and `puck_adc.sv` carry a middle-level offset per set
+  (`dac_zero_a`, `dac_zero_b`); residual 0.097 mV. At ff the offset is +0.88 mV and the model's
+  SNDR 56.9 dB; the same parameter file with it at 0 gives 58.4 dB. The k = 0 path of set A in sw
+  (zA gates, set A's vcm wiring) is where to look.
+- **Sine calibration biased at ss by the sampling lag.** At ss the sampling deck's held sine lags
+  the input by 26 ns (top plates to vcmi through the 4u/8u tA gate, about 11 kOhm with 2 pF),
+  while the comparators take vin without that lag. On a moving input the D1 transitions then move
+  apart by up to ±4 mV with the sign of the slope, and the engine reads the extra overlap as a
+  gain error: eta1 0.5205 after the sine calibration against 0.5289 after noise and about 0.535
+  from the sweep, 44.5 dB. With the lag set to 0 in the same parameter file the model gives
+  49.8 dB; with the vin memory also 0, 56.8 dB; with the cycle-1 gain also 0, 59.1 dB. Fix: not
+  made. `benches/sample.sp` holds a copy of the tA gates that must follow sw when they change.
+- **History effects in the ss sweep.** At ss the fit leaves 0.49 mV rms, and the vin memory
+  (6.3e-3 ± 1.2e-3), residue memory (2.3e-3 ± 0.5e-3) and cycle-1 gain (7.3e-3 ± 1.7e-3) come out
+  at 4 to 5 standard errors, far above the memory bench's figures. Terms in |R| or R² do not lower
+  the residual. The doubled-phase run above shows where they come from.
+- **A missing clear is no model fault.** A first planted fault tied the clear decode's window
+  input of both sets to vdd (no set cleared in any gap). At tt the sweep then read mu = −1.4e-4 and
+  mu_in = 7.4e-4 and the SNDR stayed at 58.2 / 58.4 dB: the sampling sets settle through the
+  amplifier within the cycle without the clear. It was replaced by a DAC decode slip.
+- **A stopped calibration is a figure.** With the DAC decode slip the noise calibration never
+  raised cal_done; the testbench stopped and the bench exited 1, which signoff counts as a crash,
+  not a catch. The testbench now records the engine's radix-2 codes after its limit and prints
+  cal_done = 0.
+- **The new sweep stopped at ff** at 10.006 us (timestep too small, node in_b), 6 ns after a
+  rising edge, where the DAC switches close. The sweep deck now uses KLU (`.options klu`), with
+  which it ran through (972 s of analysis time).
+- **Sweep length.** 51 cycles (9 of warm-up, 7 groups of 6) took 872 s of analysis time at tt on a
+  loaded machine. The first order of the groups left set B a middle-level point only in the
+  seventh group, so six groups did not determine the fit; that group now always comes last, and
+  any length from 3 groups on is determined.
