@@ -56,20 +56,26 @@ Review of the plan
      - An amplifier gain window of 28–40 dB is too wide for the 15 dB SNDR row.
      - high
      - A0 at most 36 dB at every corner, centred near 33–34 dB.
-     - ``loop`` prints a0_db: 32.9, 33.5, 32.0 dB at tt, ss, ff (extracted core). The radix-2 SNDR
-       needs the model bench, which is not built yet.
+     - ``loop`` prints a0_db: 32.9, 33.5, 32.0 dB at tt, ss, ff (extracted core). ``model`` prints
+       the radix-2 SNDR beside ``sndr_gain_db``: 35.4, 35.2 and 34.4 dB at tt, ss, ff (model, whole run).
    * - R7
      - Histogram extremes trimmed by a fixed count are biased by comparator noise.
      - high
      - Each decision point's code is taken at the 50 % crossing of its two sides.
      - The estimator's tests with known η and noise (``tests/test_estimator.py``); after calibration on
        the model the engine's codes lie within 2 LSB worst and 0.47 LSB rms at tt, ss and ff
-       (``logic``, model). η3 is held to its physical bounds (``signoff/pending``).
+       (``logic``, model). η3 is held to its physical bounds (``signoff/pending``). ``model``
+       compares the coefficients of 2^17 and 2^19 conversions (row ``settle``): 0.26, 0.19 and 0.08 dB at tt, ss,
+       ff (model, whole run).
    * - R8
      - Settling at ss ignored the wcs capacitors and the cycle-0 overdrive.
      - medium
      - Resets make the start state fixed and the remainder a gain term.
-     - ``gain`` at ss with the nominal phase against a doubled phase: not built yet.
+     - ``make gain-doubled`` (the sweep at ss with the clock period doubled, extracted core): the
+       doubled phase differs from the nominal one by a gain of +0.90 % (set A) and +1.58 % (set B)
+       and 1.9 mV rms besides, and the nominal phase fits memory and cycle-1 terms that the doubled
+       one does not show. Not met: the ss phase does not settle to a gain term
+       (``signoff/pending``: gain-doubled-phase).
    * - R9
      - The DAC decode read latches that still held the previous decision.
      - high
@@ -79,7 +85,11 @@ Review of the plan
      - The SNDR rows rest on a model without set-to-set gain, memory or a cycle-1 term.
      - high
      - Per-set gains, a memory coefficient, a cycle-1 term; residues 1–3 within 0.5 mV.
-     - ``conv`` prints ``resid3_err_mv`` (project row ``resid3_agree``).
+     - The model and ``stage.fit_sweep`` carry per-set gains and offsets, a middle-level DAC
+       offset, the memory of a set's previous charge and of set A's charge in the vin sample, and a
+       cycle-1 gain and offset, fitted from a sweep whose groups follow a conversion; ``conv``
+       compares the transistors' residues with them (project row ``resid3_agree``): 1.10 mV at
+       tt and 4.52 mV at ss (whole run; ff not ended when written). Open.
    * - R11
      - ``in_sel`` alone can't mark cycle 0: vin stayed on the buses through half of cycle 1.
      - high
@@ -131,35 +141,43 @@ Review of the first cut
      - In the gap before a set samples, its top plates and both bottom plates are shorted side to
        side (``clrA``, ``clrB`` from ``clkgen``); the summing nodes get a 4u/8u short on ``rst``.
      - ``memory`` (project rows ``memory_residue``, ``memory_vin``, ``sum_reset``): two
-       conversions after previous conversions of −0.44 V and +0.44 V. At ss R1 carried 1.29e-3 of
-       the previous residue before the fix and 1.2e-4 after; the vin sample 4.2e-6 before and
-       2.2e-7 after; summing-node τ 0.575 of the gap before, 0.147 after (schematic, memory
-       bench). β at ff is 0.429 against 0.435 (open, ``signoff/pending``).
+       conversions after previous conversions of −0.44 V and +0.44 V, each sample read as its
+       set's top plates open. At ss R1 carried 1.29e-3 of the previous residue before the fix and
+       1.2e-4 after (schematic). On the extracted core R1 carries 2.0e-4, 9.9e-5 and 2.4e-4, the vin sample
+       7.3e-9, 2.5e-6 and 2.9e-8, and the summing-node τ is 0.098, 0.254 and 0.085 of the gap at
+       tt, ss, ff (whole run). The summing-node reset
+       is open at ss; β at ff is 0.427 against 0.435 (``signoff/pending``).
    * - D2
      - The plain input transmission gate gives THD −58 dBc near fs/2 at ss.
      - high
      - ``insw``: a 64u/64u transmission gate a bottom plate with its own drivers (a bootstrapped
        gate would forward-bias the PMOS bulks at vdd); set B carries an identical copy held off.
      - ``sample`` (project row ``input_thd`` ≤ −66 dBc): −72.1 dBc at ss with the extracted
-       capacitor array, against −56.7 dBc for the first cut's 8u/16u gate (schematic).
+       capacitor array, against −56.7 dBc for the first cut's 8u/16u gate (schematic). The model
+       carries the sampling lag fitted from the sampling deck at each corner (``model``).
    * - D3
      - The ff common-mode error (+10.9 mV) comes from the CMFB refresh switches' injection.
      - high
      - The refresh capacitors doubled to 100 fF a side.
      - ``startup`` at ff with the schematic cmfb: +10.6 mV or more with 50 fF, +7.0 mV with 100 fF
-       (schematic). The bias references' mismatch (≤ 3 mV sigma) is not run yet.
+       (schematic). ``bias_match`` (project row ``bias_cm`` ≤ 3 mV sigma, 30 samples): 4.7 mV with
+       single-finger vbp references, 2.52 mV with six fingers at tt (whole run); the planted fault
+       ``bias-single-finger`` is caught by it.
    * - D4
      - The swing margin is thinner than recorded and the sweep stops short of the largest residue.
      - medium
      - Sweep k = 0 over ±0.2325 V and k = ±1 to ±0.25 V, fit inside the measured swing.
-     - Not built yet: the sweep still covers ±0.2325 V at every k (``signoff/pending``).
+     - The sweep covers k = 0 over ±0.2325 V and k = ±1 out to ±0.25 V and fits only points
+       inside ±0.245 V a side (none left out at tt, ss or ff). ``gain`` prints the fit residual:
+       0.093, 0.57 and 0.29 mV rms at tt, ss, ff against 0.2 mV (whole run; open at ss and ff, ``sweep-fit``).
    * - D5
      - Long transients stopped with 'timestep too small' and CI nearly filled its time.
      - high
      - NMOS gate decoupling on the references, stdcell drivers on the bench's logic inputs, a
        clock wire load, a 1 TOhm shunt on every node, gear with a 0.5 ns step cap (0.25 ns for the
-       staircase); power over one conversion, start-up to 6 us, the staircase in four parallel
-       runs that stop together when one fails (doc/design-notes.md).
+       staircase), KLU for the sweep and start-up decks; power over one conversion, start-up to
+       6 us, the staircase in four parallel runs that stop together when one fails
+       (doc/design-notes.md).
      - ``make check`` prints the run's wall time and summed CPU; ``make cpu`` tabulates each
        bench and corner.
    * - D6
@@ -205,7 +223,7 @@ Review of the revised plan
      - The revised sweep ran past the linear swing.
      - medium
      - Sweep to ±0.2325 V (k = 0) and ±0.25 V (k = ±1), fit inside the measured swing.
-     - ``gain``'s fit residual and largest residue.
+     - ``gain``'s fit residual and largest residue (D4's run).
    * - V4
      - The summing-node reset does not settle in the gap at ss.
      - high

@@ -30,65 +30,89 @@ corrected with it. Full scale is 1 V peak-to-peak differential with a 0.5 V refe
 
 ## Results
 
-The figures come from `signoff run signoff/puck.toml` and `signoff run signoff/core.toml` of
-2026-12-21 (`.ci/run` on a clean clone). The four drawn blocks (`ota`, `cmfb`, `sw`, `caparray`) are simulated from
-their extracted layouts (capacitance only); `bias`, `comp`, `insw`, `clkgen` and the stdcells from
-their schematics. The logic rows run the engine on the real-number model; no transistor row
-comes from the model, and the model bench for the SNDR rows is not built yet. Corners: tt
-1.2 V 27 C; ss 1.08 V −20 C, wcs passives; ff 1.32 V 85 C, bcs passives. The comparator's noise is
-a .noise estimate (0.53–0.58 mV rms at tt).
+The figures come from `.ci/run` on a clean clone of 2026-12-21 (`signoff run signoff/puck.toml`
+and `signoff run signoff/core.toml`). The four drawn blocks (`ota`, `cmfb`, `sw`, `caparray`) are
+simulated from their extracted layouts (capacitance only), `bias`, `comp`, `insw`, `clkgen` and the
+stdcells from their schematics. The SNDR rows run on the real-number model with the calibration
+engine, its parameters fitted at the corner from the extracted MDAC. Corners: tt 1.2 V 27 C; ss
+1.08 V −20 C, wcs passives; ff 1.32 V 85 C, bcs passives. Noise in the model is a .noise
+estimate. `doc/datasheet.md` has the same tables with the operation and calibration of the IP.
 
-### Transistor rows (extracted core)
+### Converter (model)
 
-| row | limit | tt | ss | ff | status |
+| parameter | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| stage gain, sets A and B (`gain`) | 1.80–1.99 | 1.877, 1.875 | 1.875, 1.860 | 1.862, 1.861 | met |
-| loop phase margin (`loop`) | ≥ 60 deg | 94.8 | 106.7 | 94.6 | met |
-| CMFB phase margin (`loop`) | ≥ 45 deg | 90.2 | 100.0 | 90.6 | met |
-| start-up to ±10 mV common mode (`startup`) | ≤ 10 us | 2.14 | 2.43 | 2.43 | met |
-| power, analog and clock generator (`power`) | ≤ 100 uW (stretch 60) | 50.1 | – | – | met |
-| comparator offset sigma, 30 samples (`offset`) | ≤ 15 mV | 7.2 | – | – | met |
-| trip points H, H shifted, L, L shifted, means of 30 (`offset`) | ±45 mV of ±Vref/4, +3Vref/8, −Vref/8 | 125.1, 187.3, −125.5, −63.2 mV | – | – | met |
+| SNDR after a sine calibration, −1 dBFS at 122.0 kHz (`sndr`) | ≥ 56 dB | 58.8 | 42.7 | 57.8 | open (ss) |
+| SNDR after a Gaussian-noise calibration (`sndr`) | ≥ 56 dB | 58.5 | 45.8 | 57.5 | open (ss) |
+| SNDR gain over radix 2 without the cubic term (`sndr_gain`) | ≥ 15 dB | 23.4 | 7.4 | 23.4 | open (ss) |
+| SNDR with the coefficients of 2^17 against 2^19 conversions (`settle`) | ≤ 1 dB | 0.26 | 0.19 | 0.08 | met |
+| SFDR after the sine calibration | – | 71.3 | 47.5 | 67.9 | |
+| SNDR with radix 2 and no cubic term | – | 35.4 | 35.2 | 34.4 | |
+| η1 after the sine calibration | – | 0.5357 | 0.5236 | 0.5405 | |
+
+The SNDR record holds 4096 conversions of a coherent −1 dBFS sine (1999 cycles) taken after a
+calibration of 2^17 conversions. The model's parameters come from the MDAC sweep (stage gain per
+set, cubic, DAC error, offsets, memory, cycle-1 term) and the sampling deck (signal-dependent lag)
+at the corner; comparator offsets and noise are typed in from the offset bench and .noise
+estimates.
+
+### Converter and blocks (transistors)
+
+| parameter | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| stage gain, sets A and B (`gain`) | 1.80–1.99 | 1.863, 1.863 | 1.852, 1.854 | 1.847, 1.847 | met |
+| loop phase margin (`loop`) | ≥ 60 deg | 94.5 | 102.7 | 94.6 | met |
+| CMFB phase margin (`loop`) | ≥ 45 deg | 87.3 | 92.8 | 86.6 | met |
+| start-up to ±10 mV output common mode (`startup`) | ≤ 10 us | 2.43 | 2.14 | 2.43 | met |
+| power, analog blocks and clock generator (`power`) | ≤ 100 uW (stretch 60) | 58.3 | – | – | met |
+| comparator offset sigma, 30 samples (`offset`, schematic) | ≤ 15 mV | 7.20 | – | – | met |
+| trip points H, H shifted, L, L shifted, means of 30 (`offset`, schematic) | ±45 mV of ±Vref/4, +3Vref/8, −Vref/8 | 125.1, 187.3, -125.5, -63.2 mV | – | – | met |
 | comparator decision, 1 mV overdrive (`decide`) | ≤ 5 ns | 1.21 | 2.03 | 0.84 | met |
-| input sampling THD, −1 dBFS at 121 kHz (`sample`) | ≤ −66 dBc | −95.1 | −72.1 | −95.0 | met |
-| staircase codes against the ideal codes (`conv`, tt) | ≤ 2 LSB | 1 | – | – | met |
-| staircase codes against the stage model's (`conv`) | ≤ 2 LSB | 1 | 1 | 2 | met |
-| residue 1 against the stage model (`conv`) | ≤ 3 mV | 1.04 | 1.15 | 3.06 | open |
-| residues 1–3 against the stage model (`conv`, project row) | ≤ 0.5 mV | 1.04 | 4.16 | 3.06 | open |
-| memory of the previous residue (`memory`, project row) | ≤ 1e-3 | 1.49e-3 | 3.6e-4 | 1.63e-3 | open |
-| memory in the vin sample (`memory`, project row) | ≤ 2e-4 | 5.0e-4 | 3.4e-4 | 5.5e-4 | open |
-| summing-node reset τ over the gap (`memory`, project row) | ≤ 0.2 | 0.59 | 0.78 | 0.39 | open |
-| SNDR after calibration, radix-2 gain, settling (`model`) | ≥ 56 dB, ≥ 15 dB, ≤ 1 dB | | | | open: no model bench |
+| input sampling THD, −1 dBFS at 121 kHz (`sample`) | ≤ −66 dBc | -95.1 | -72.1 | -95.0 | met |
+| output common mode over bias and amplifier mismatch, sigma of 30 (`bias_match`) | ≤ 3 mV | 2.52 | – | – | met |
+| memory of the previous residue (`memory`) | ≤ 1e-3 | 2.0e-04 | 9.9e-05 | 2.4e-04 | met |
+| memory in the vin sample (`memory`) | ≤ 2e-4 | 7.3e-09 | 2.5e-06 | 2.9e-08 | met |
+| summing-node reset τ over the gap (`memory`) | ≤ 0.2 | 0.098 | 0.254 | 0.085 | open (ss) |
+| staircase codes against the ideal codes (`conv`, tt) | ≤ 2 LSB | 2 | – | – | met |
+| staircase codes against the model's codes (`conv`) | ≤ 2 LSB | 1 | 3 | – (a) | open (ss) |
+| residue 1 against the model (`conv`) | ≤ 3 mV | 1.10 | 4.52 | – (a) | open (ss) |
+| residues 1–3 against the model (`conv`) | ≤ 0.5 mV | 1.10 | 4.52 | – (a) | open |
+
+(a) The conv runs at ff had not ended when these tables were written; the run of the same deck before it (old start-up timing) read 2 LSB and 3.9 mV, its first level converted before start-up.
 
 ### Drawn blocks (`signoff/core.toml`, extracted)
 
-| check or row | limit | tt | ss | ff | status |
+| parameter | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| DRC (KLayout deck), LVS (Magic, Netgen) | 0 errors, match | caparray, ota, cmfb, sw: 0 errors, match | | | met |
 | OTA open-loop gain (`core_ota`) | 28–36 dB | 32.9 | 33.5 | 32.1 | met |
 | OTA input-device gm (`core_ota`) | ≥ 210 uS | 255.5 | 288.9 | 226.7 | met |
-| Cs/Cf error, wiring included (`core_caparray`) | ≤ 0.06 % | 0.050 | 0.046 | 0.056 | met |
+| Cs/Cf error with wiring (`core_caparray`) | ≤ 0.06 % | 0.050 | 0.046 | 0.056 | met |
 | set-to-set gain difference (`core_caparray`) | ≤ 0.08 % | 0.012 | 0.011 | 0.014 | met |
-| σ(Cs/Cf), σ(set to set), 30 samples | ≤ 0.06 %, ≤ 0.08 % | 0.052, 0.039 | – | – | met |
-| CMFB common-mode error (`core_cmfb`) | ≤ 10 mV | 0.44 | 0.83 | 0.81 | met |
-| sampling switch sA at 0.55 V (`core_sw`) | ≤ 1 kOhm | 0.42 | 5.61 | 0.17 | open |
+| σ(Cs/Cf), σ(set to set), 30 mismatch samples | ≤ 0.06 %, ≤ 0.08 % | 0.052, 0.039 | – | – | met |
+| CMFB common-mode error (`core_cmfb`) | ≤ 10 mV | 0.40 | 0.81 | 0.81 | met |
+| sampling switch sA at 0.55 V (`core_sw`) | ≤ 1 kOhm | 0.070 | 0.937 | 0.028 | met |
+| DRC, LVS | 0 errors, match | 4 of 4 | | | met |
 
-### Logic (model and stdcells)
+Areas of the drawn blocks: caparray 21,681 um², sw 10,423 um², ota 1,839 um², cmfb 1,341 um².
 
-| row | limit | figure | status |
+### Calibration logic
+
+| parameter | limit | figure | status |
 |---|---|---|---|
 | Verilator and Icarus testbench failures (`logic`) | 0 | 0, 0 | met |
 | unknown outputs after reset, Icarus (`logic`) | 0 | 0 | met |
-| engine against the fixed-point estimator, streams differing (`logic`) | 0 | 0 of 12 | met |
-| routed violations, setup and hold slack at slow and fast with 5 % derate (`flow`) | 0, ≥ 0, ≥ 0 | 0, 116.71 ns, 0.138 ns | met |
+| engine against the fixed-point estimator, streams differing (`logic`) | 0 | 0 | met |
+| routed violations, setup and hold slack, slow and fast with 5 % derate (`flow`) | 0, ≥ 0, ≥ 0 | 0, 116.71 ns, 0.138 ns | met |
 
-The engine is 4,327 sg13g2 cells (609 flip-flops). After a calibration on the model its codes lie
-within 2 LSB (worst) and 0.33–0.47 LSB rms of the ideal ones at the tt, ss and ff parameter files
-(model, logic bench).
+The engine is 4,327 sg13g2 cells (609 flip-flops). Its η1 and η3 equal the Python estimator's bit
+for bit on the model's streams at each corner and on the transistors' decisions of the staircase
+at tt.
 
-The sign-off run took 53 minutes of wall time and 404 CPU-minutes of CPU summed over its runs on 8 cores
-(budget 45 minutes and 360 CPU-minutes; the specification's 30-minute aim is open). `signoff/pending`
-lists every open row, part and budget with its reason.
+The previous whole run of puck.toml, before the model bench and its fault were added, took 53
+minutes of wall time and 404 CPU-minutes summed over its runs on 8 cores; this run had passed 80
+minutes when these tables were written (budget 45 minutes and 360 CPU-minutes; the
+specification's 30-minute aim is open, `ci-time`). The twelve staircase runs take most of it.
+`signoff/pending` lists every open row, part and budget with its reason.
 
 ## Set-up and use
 

@@ -189,6 +189,13 @@ name the run that made them; all are schematic simulations unless said otherwise
   | offset (30 samples), decide, loop, sample | about 14, 1, 1, 1 | | | |
   | logic, flow (no corners) | 2, 12 | | | |
 
+- **CPU with the model bench.** In `.ci/run` on a clean clone with the model bench, its planted
+  fault and the conv bench's 7-group sweep, the signoff queue kept about 8 runs at once: the model
+  bench's sweeps took about 19 CPU-minutes each, the gain sweeps about 15 to 20, and each of the
+  twelve staircase runs (0.25 ns cap, 3.0 us of start-up before the first level) over 24
+  CPU-minutes; the run had passed 80 minutes when the staircases were still running
+  (signoff/pending: ci-time, model-cpu).
+
 ## Measurement
 
 - **Set B's gain read 0.915 at tt and 0.395 at ss** (gain bench, per-set cubic fit) while its

@@ -1,0 +1,180 @@
+# puck-loop datasheet
+
+puck-loop is a 10-bit, 250 kS/s cyclic ADC in IHP SG13G2 for the acquisition input of a sensor
+hub. A single 1.5-bit flip-around multiplying-DAC stage is used once to sample and 13 times to
+amplify residues, 14 cycles of a 3.5 MHz clock for each conversion. The residue amplifier is a
+single-stage OTA with about 33 dB of open-loop gain, so the stage gain is about 1.88 and the residue
+transfer is slightly compressed. The calibration engine estimates the inverse stage model
+Vin − k·Vref/2 = η1·Vres + η3·Vres³ once after reset from histograms of its own codes and corrects
+every later conversion with it. The analog core and clock generator draw 58.3 uW from 1.2 V
+at tt.
+
+| parameter | value |
+|---|---|
+| resolution | 10 bits (offset binary, 512 at 0 V) |
+| sample rate | 250 kS/s (3.5 MHz clock, 14 cycles a conversion) |
+| full scale | 1 V peak-to-peak differential, Vref = refp − refn = 0.5 V |
+| input common mode | vcm = 0.55 V |
+| supply | 1.08 to 1.32 V analog (vdd) and logic (vddd) |
+| temperature | −20 to 85 C |
+| bias | 2 uA into `ibias` |
+| calibration | 2^17 conversions after reset (0.52 s at 250 kS/s) |
+
+## Pins
+
+The converter is two blocks: the analog core `puck_core` (transistors, with the sequencer's
+stdcells) and the calibration engine `puck_cal` (synthesisable SystemVerilog on sg13g2_stdcell).
+
+| pin | block | direction | function |
+|---|---|---|---|
+| `vinp`, `vinn` | core | analog in | differential input, sampled in cycle 0 |
+| `refp`, `refn` | core | analog in | references, 0.8 V and 0.3 V, decoupled on chip |
+| `vcm` | core | analog in | common mode, 0.55 V |
+| `ibias` | core | current in | 2 uA bias |
+| `clk` | core, engine | in | 3.5 MHz clock |
+| `rst_n` | core, engine | in | reset, active low |
+| `sh_req` | engine to core | | asks for a conversion with D1's thresholds shifted |
+| `dh`, `dl` | core to engine | | comparator decisions, valid at the falling `clk` edge |
+| `first` | core to engine | | high in cycle 1, while `dh`, `dl` hold D1 |
+| `outp`, `outn` | core | analog out | residue amplifier output (test only) |
+| `code[9:0]` | engine | out | corrected output code |
+| `code_valid` | engine | out | one `clk` cycle high for each new code |
+| `cal_done` | engine | out | high once the coefficients are loaded |
+| `vdd`, `vddd`, `vss` | core | supply | analog supply, logic supply, ground |
+
+## Operation
+
+Each conversion starts at a rising `clk` edge. In cycle 0 capacitor set A samples the input through
+the input switch while the amplifier is held in reset. In cycles 1 to 13 the two capacitor sets take
+turns: the set that sampled last is flipped around the amplifier and its sampling capacitor is
+connected to refp, vcm or refn by the decision of that cycle, while the other set samples the
+output. The two comparators compare the input (cycle 0) and each residue against ±Vref/4. Between
+cycles the amplifier inputs and outputs are shorted and the set that has just amplified is cleared,
+so every cycle starts from the same state. `doc/phases.md` gives the switch order within a cycle.
+
+The engine captures `dh` and `dl` at each falling `clk` edge. The decisions D1 to D14 of a
+conversion are rebuilt, last decision first, into a 10-bit code with the current η1 and η3.
+`code_valid` marks each new code.
+
+## Calibration
+
+After reset the engine corrects codes with the default coefficients η1 = 1/2 and η3 = 0 (radix 2) and keeps `cal_done` low. Its estimate starts from η1 = 17/32. Over 2^17
+conversions it runs five phases. In the normal phases (D1 decided at ±Vref/4) it histograms the
+back-end code, rebuilt from D2 to D14, on both sides of each decision point and finds each point's
+code where the counts of the two sides cross. The span between the two points gives η1. In the
+shifted phase it asserts `sh_req`, the sequencer moves D1's thresholds to −Vref/8 and +3Vref/8, and
+the shifted maximum's departure from its linear prediction gives η3. The coefficients load, and
+`cal_done` rises, only when both sides of every decision point have held a minimum count. The input
+must therefore be busy: a sine or noise that crosses ±Vref/4 is enough, while a quiet input (about
+±50 mV) leaves `cal_done` low with the default coefficients.
+
+## Results
+
+Every figure below comes from `.ci/run` on a clean clone of 2026-12-21 (`signoff run
+signoff/puck.toml` and `signoff run signoff/core.toml`), unless a row names another run. The
+corners are tt (1.2 V, 27 C), ss (1.08 V, −20 C, wcs passives) and ff (1.32 V, 85 C, bcs
+passives). The source column says what was simulated: *model* is the real-number model with the
+calibration engine, its parameters fitted at the corner from the MDAC sweep and the sampling deck
+on the extracted core; *extracted* means the drawn blocks (`ota`, `cmfb`, `sw`, `caparray`) from
+their layouts with wiring capacitance and the others (`bias`, `comp`, `insw`, `clkgen`, the
+sequencer's stdcells) from their schematics; *schematic* means schematics only. Rows marked open
+miss their limit and are listed in `signoff/pending`.
+
+### Converter (model)
+
+| parameter | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| SNDR after a sine calibration, −1 dBFS at 122.0 kHz (`sndr`) | ≥ 56 dB | 58.8 | 42.7 | 57.8 | open (ss) |
+| SNDR after a Gaussian-noise calibration (`sndr`) | ≥ 56 dB | 58.5 | 45.8 | 57.5 | open (ss) |
+| SNDR gain over radix 2 without the cubic term (`sndr_gain`) | ≥ 15 dB | 23.4 | 7.4 | 23.4 | open (ss) |
+| SNDR with the coefficients of 2^17 against 2^19 conversions (`settle`) | ≤ 1 dB | 0.26 | 0.19 | 0.08 | met |
+| SFDR after the sine calibration | – | 71.3 | 47.5 | 67.9 | |
+| SNDR with radix 2 and no cubic term | – | 35.4 | 35.2 | 34.4 | |
+| η1 after the sine calibration | – | 0.5357 | 0.5236 | 0.5405 | |
+
+The SNDR record holds 4096 conversions of a coherent −1 dBFS sine (1999 cycles) taken after a
+calibration of 2^17 conversions. The model's parameters come from the MDAC sweep (stage gain per
+set, cubic, DAC error, offsets, memory, cycle-1 term) and the sampling deck (signal-dependent lag)
+at the corner; comparator offsets and noise are typed in from the offset bench and .noise
+estimates.
+
+### Converter and blocks (transistors)
+
+| parameter | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| stage gain, sets A and B (`gain`) | 1.80–1.99 | 1.863, 1.863 | 1.852, 1.854 | 1.847, 1.847 | met |
+| loop phase margin (`loop`) | ≥ 60 deg | 94.5 | 102.7 | 94.6 | met |
+| CMFB phase margin (`loop`) | ≥ 45 deg | 87.3 | 92.8 | 86.6 | met |
+| start-up to ±10 mV output common mode (`startup`) | ≤ 10 us | 2.43 | 2.14 | 2.43 | met |
+| power, analog blocks and clock generator (`power`) | ≤ 100 uW (stretch 60) | 58.3 | – | – | met |
+| comparator offset sigma, 30 samples (`offset`, schematic) | ≤ 15 mV | 7.20 | – | – | met |
+| trip points H, H shifted, L, L shifted, means of 30 (`offset`, schematic) | ±45 mV of ±Vref/4, +3Vref/8, −Vref/8 | 125.1, 187.3, -125.5, -63.2 mV | – | – | met |
+| comparator decision, 1 mV overdrive (`decide`) | ≤ 5 ns | 1.21 | 2.03 | 0.84 | met |
+| input sampling THD, −1 dBFS at 121 kHz (`sample`) | ≤ −66 dBc | -95.1 | -72.1 | -95.0 | met |
+| output common mode over bias and amplifier mismatch, sigma of 30 (`bias_match`) | ≤ 3 mV | 2.52 | – | – | met |
+| memory of the previous residue (`memory`) | ≤ 1e-3 | 2.0e-04 | 9.9e-05 | 2.4e-04 | met |
+| memory in the vin sample (`memory`) | ≤ 2e-4 | 7.3e-09 | 2.5e-06 | 2.9e-08 | met |
+| summing-node reset τ over the gap (`memory`) | ≤ 0.2 | 0.098 | 0.254 | 0.085 | open (ss) |
+| staircase codes against the ideal codes (`conv`, tt) | ≤ 2 LSB | 2 | – | – | met |
+| staircase codes against the model's codes (`conv`) | ≤ 2 LSB | 1 | 3 | – (a) | open (ss) |
+| residue 1 against the model (`conv`) | ≤ 3 mV | 1.10 | 4.52 | – (a) | open (ss) |
+| residues 1–3 against the model (`conv`) | ≤ 0.5 mV | 1.10 | 4.52 | – (a) | open |
+
+(a) The conv runs at ff had not ended when these tables were written; the run of the same deck before it (old start-up timing) read 2 LSB and 3.9 mV, its first level converted before start-up.
+
+### Drawn blocks (`signoff/core.toml`, extracted)
+
+| parameter | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| OTA open-loop gain (`core_ota`) | 28–36 dB | 32.9 | 33.5 | 32.1 | met |
+| OTA input-device gm (`core_ota`) | ≥ 210 uS | 255.5 | 288.9 | 226.7 | met |
+| Cs/Cf error with wiring (`core_caparray`) | ≤ 0.06 % | 0.050 | 0.046 | 0.056 | met |
+| set-to-set gain difference (`core_caparray`) | ≤ 0.08 % | 0.012 | 0.011 | 0.014 | met |
+| σ(Cs/Cf), σ(set to set), 30 mismatch samples | ≤ 0.06 %, ≤ 0.08 % | 0.052, 0.039 | – | – | met |
+| CMFB common-mode error (`core_cmfb`) | ≤ 10 mV | 0.40 | 0.81 | 0.81 | met |
+| sampling switch sA at 0.55 V (`core_sw`) | ≤ 1 kOhm | 0.070 | 0.937 | 0.028 | met |
+| DRC, LVS | 0 errors, match | 4 of 4 | | | met |
+
+Areas of the drawn blocks: caparray 21,681 um², sw 10,423 um², ota 1,839 um², cmfb 1,341 um².
+
+### Calibration logic
+
+| parameter | limit | figure | status |
+|---|---|---|---|
+| Verilator and Icarus testbench failures (`logic`) | 0 | 0, 0 | met |
+| unknown outputs after reset, Icarus (`logic`) | 0 | 0 | met |
+| engine against the fixed-point estimator, streams differing (`logic`) | 0 | 0 | met |
+| routed violations, setup and hold slack, slow and fast with 5 % derate (`flow`) | 0, ≥ 0, ≥ 0 | 0, 116.71 ns, 0.138 ns | met |
+
+The engine is 4,327 sg13g2 cells (609 flip-flops). Its η1 and η3 equal the Python estimator's bit
+for bit on the model's streams at each corner and on the transistors' decisions of the staircase
+at tt.
+
+## Noise
+
+Noise enters the model as estimates, not as transient noise of the transistors. The comparator's
+input-referred noise is a .noise estimate (0.53–0.58 mV rms at tt, up to 0.73 mV at ff; the model
+uses 0.73 mV at every corner). The amplifier's noise is the budget figure of 0.175 mV rms a
+residue at the output, itself a .noise estimate of the plan, because no .noise run of the
+amplification phase feeds the model yet. kT/C of the 2 pF sampling capacitance is 64.4 uV rms.
+
+## Plots
+
+The plots are generated by `make plots` (`doc/plots.py`) from the whole run above.
+
+![Spectrum at tt before and after calibration](spectrum.png)
+
+![SNDR against conversions of calibration](calibration.png)
+
+The staircase codes are tabulated above; their plot (`make plots`) needs a finished conv run at every corner.
+
+The layouts of the drawn blocks are `layout_caparray.png`, `layout_sw.png`, `layout_ota.png` and
+`layout_cmfb.png` in this folder.
+
+## Limitations
+
+At ss the amplification phase does not settle to a pure gain term (design review R8): the MDAC
+sweep there fits memory and cycle-1 terms that the conversions do not follow, and the model's SNDR
+at ss falls far below the 56 dB row. The summing-node reset is slower than its budget at ss. These
+and every other open item are listed with their figures in `signoff/pending`, and the crossings
+are recorded in `crossings.md`.
