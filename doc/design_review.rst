@@ -88,8 +88,8 @@ Review of the plan
      - The model and ``stage.fit_sweep`` carry per-set gains and offsets, a middle-level DAC
        offset, the memory of a set's previous charge and of set A's charge in the vin sample, and a
        cycle-1 gain and offset, fitted from a sweep whose groups follow a conversion; ``conv``
-       compares the transistors' residues with them (project row ``resid3_agree``): 1.10 mV at
-       tt and 4.52 mV at ss (whole run; ff not ended when written). Open.
+       compares the transistors' residues with them (project row ``resid3_agree``): 1.10, 4.52 and
+       3.69 mV at tt, ss, ff (whole run). Open.
    * - R11
      - ``in_sel`` alone can't mark cycle 0: vin stayed on the buses through half of cycle 1.
      - high

@@ -116,11 +116,10 @@ estimates.
 | memory in the vin sample (`memory`) | ≤ 2e-4 | 7.3e-09 | 2.5e-06 | 2.9e-08 | met |
 | summing-node reset τ over the gap (`memory`) | ≤ 0.2 | 0.098 | 0.254 | 0.085 | open (ss) |
 | staircase codes against the ideal codes (`conv`, tt) | ≤ 2 LSB | 2 | – | – | met |
-| staircase codes against the model's codes (`conv`) | ≤ 2 LSB | 1 | 3 | – (a) | open (ss) |
-| residue 1 against the model (`conv`) | ≤ 3 mV | 1.10 | 4.52 | – (a) | open (ss) |
-| residues 1–3 against the model (`conv`) | ≤ 0.5 mV | 1.10 | 4.52 | – (a) | open |
+| staircase codes against the model's codes (`conv`) | ≤ 2 LSB | 1 | 3 | 3 | open (ss, ff) |
+| residue 1 against the model (`conv`) | ≤ 3 mV | 1.10 | 4.52 | 3.69 | open (ss, ff) |
+| residues 1–3 against the model (`conv`) | ≤ 0.5 mV | 1.10 | 4.52 | 3.69 | open |
 
-(a) The conv runs at ff had not ended when these tables were written; the run of the same deck before it (old start-up timing) read 2 LSB and 3.9 mV, its first level converted before start-up.
 
 ### Drawn blocks (`signoff/core.toml`, extracted)
 
