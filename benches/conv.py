@@ -122,11 +122,8 @@ def model_stage(fits):
     stage.convert takes it: set A amplifies in the odd cycles, cycle 1 with its own gain and
     offset."""
     def residue(v, k, cycle):
-        f = fits["A"] if cycle % 2 else fits["B"]
-        r = stage.stage_residue(v, k, f["beta1"], f["beta3"], f["eps"], f["c"], zero=f["zero"])
-        if cycle == 1:
-            r += f["beta1"] * f["cycle1_gain"] * (v - k * stage.VREF / 2) + f["cycle1_offset"]
-        return r
+        row = ("A" if cycle % 2 else "B", v - k * stage.VREF / 2, k, None, cycle, 0.0)
+        return stage.sweep_residue(fits, row)
     return residue
 
 

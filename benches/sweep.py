@@ -120,7 +120,7 @@ def amplifications(allg, residues):
     the charge the amplifying set held when it began to sample.
     """
     held, prior = {"A": 0.0, "B": 0.0}, {"A": 0.0, "B": 0.0}
-    v_in, rows = None, []
+    rows = []
     for (vin, ks), rs in zip(allg, residues):
         if len(rs) != len(ks):
             raise ValueError(f"{len(rs)} residues for {len(ks)} decisions")
