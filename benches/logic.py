@@ -89,7 +89,7 @@ def failures(returncode, text):
 CORNERS = ("tt", "ss", "ff")
 STREAMS = ("sine", "noise", "small")
 LOGIC_TB = ["tb/puck_logic_tb.sv", "model/puck_adc.sv", "rtl/puck_seq.sv", "rtl/puck_cal.sv"]
-RESET_TB = ["tb/puck_reset_tb.sv", "rtl/puck_seq.sv", "rtl/puck_cal.sv"]
+RESET_TB = ["tb/puck_reset_tb.sv", "flow/puck_logic.sv", "rtl/puck_seq.sv", "rtl/puck_cal.sv"]
 CONV_STREAM = ROOT / "tests/cases/conv_tt_stream.txt"
 ENGINE_LINE = re.compile(r"^# engine eta1 (-?\d+) eta3 (-?\d+) cal_done ([01])\s*$")
 

@@ -10,7 +10,8 @@ from benches import logic, sample, sim, sweep
 from model import estimator, spectrum, stage
 
 ROOT = sim.ROOT
-SNDR_TB = ["tb/puck_sndr_tb.sv", "model/puck_adc.sv", "rtl/puck_seq.sv", "rtl/puck_cal.sv"]
+SNDR_TB = ["tb/puck_sndr_tb.sv", "model/puck_adc.sv", "flow/puck_logic.sv", "rtl/puck_seq.sv",
+           "rtl/puck_cal.sv"]
 RECORD = 4096
 RECORD_CYCLES = 1999          # coherent, near fs/2
 CAL_BLOCK = 12                # 2^17 conversions of calibration

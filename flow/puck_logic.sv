@@ -1,6 +1,8 @@
 // puck_logic: sequencer and calibration engine as one digital top
 
-module puck_logic (
+module puck_logic #(
+    parameter int LOG_BLOCK = 12
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        dh,
@@ -28,7 +30,9 @@ module puck_logic (
       .first(first)
   );
 
-  puck_cal engine (
+  puck_cal #(
+      .LOG_BLOCK(LOG_BLOCK)
+  ) engine (
       .clk(clk),
       .rst_n(rst_n),
       .dh(dh),

@@ -27,42 +27,22 @@ module puck_logic_tb #(
   wire e_sh = replay ? r_sh : sh;
 
   puck_seq seq (
-      .clk(clk),
       .rst_n(seq_rst_n),
-      .sh_req(sh_req),
-      .ph(ph),
-      .in_sel(in_sel),
-      .sh(sh),
-      .first(first)
+      .*
   );
 
-  puck_adc adc (
-      .clk(clk),
-      .vin(vin),
-      .ph(ph),
-      .in_sel(in_sel),
-      .sh(sh),
-      .first(first),
-      .dh(dh),
-      .dl(dl),
-      .vres(vres)
-  );
+  puck_adc adc (.*);
 
   puck_cal #(
       .LOG_BLOCK(LOG_BLOCK)
   ) cal (
-      .clk(clk),
-      .rst_n(rst_n),
       .dh(e_dh),
       .dl(e_dl),
       .first(e_first),
       .sh(e_sh),
-      .sh_req(sh_req),
-      .code(code),
-      .code_valid(code_valid),
-      .cal_done(cal_done),
       .eta1(),
-      .eta3()
+      .eta3(),
+      .*
   );
 
   int passed = 0, failed = 0;

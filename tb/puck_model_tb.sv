@@ -9,27 +9,9 @@ module puck_model_tb;
   real vin = 0.0, vres;
   wire ph, in_sel, sh, first, dh, dl;
 
-  puck_seq seq (
-      .clk(clk),
-      .rst_n(rst_n),
-      .sh_req(sh_req),
-      .ph(ph),
-      .in_sel(in_sel),
-      .sh(sh),
-      .first(first)
-  );
+  puck_seq seq (.*);
 
-  puck_adc adc (
-      .clk(clk),
-      .vin(vin),
-      .ph(ph),
-      .in_sel(in_sel),
-      .sh(sh),
-      .first(first),
-      .dh(dh),
-      .dl(dl),
-      .vres(vres)
-  );
+  puck_adc adc (.*);
 
   // Print D1..D14 and R1..R13 of each conversion, aligned by first
   int conv = 0, slot = -1;

@@ -7,33 +7,11 @@ module puck_reset_tb;
   localparam int NOUT = 10;
 
   logic clk = 1'b0, rst_n = 1'b1, dh = 1'b0, dl = 1'b1;
-  wire ph, in_sel, sh, first, sh_req, code_valid, cal_done;
+  wire ph, in_sel, sh, first, code_valid, cal_done;
   wire [9:0] code;
+  wire [15:0] eta1, eta3;
 
-  puck_seq seq (
-      .clk(clk),
-      .rst_n(rst_n),
-      .sh_req(sh_req),
-      .ph(ph),
-      .in_sel(in_sel),
-      .sh(sh),
-      .first(first)
-  );
-
-  puck_cal cal (
-      .clk(clk),
-      .rst_n(rst_n),
-      .dh(dh),
-      .dl(dl),
-      .first(first),
-      .sh(sh),
-      .sh_req(sh_req),
-      .code(code),
-      .code_valid(code_valid),
-      .cal_done(cal_done),
-      .eta1(),
-      .eta3()
-  );
+  puck_logic digital (.*);
 
   // Outputs found x or z, each counted once
   bit [NOUT-1:0] unknown = '0;
@@ -42,8 +20,8 @@ module puck_reset_tb;
   task automatic look(string when);
     bit [NOUT-1:0] now;
     now = {(^ph) === 1'bx, (^in_sel) === 1'bx, (^sh) === 1'bx, (^first) === 1'bx,
-           (^sh_req) === 1'bx, (^code) === 1'bx, (^code_valid) === 1'bx, (^cal_done) === 1'bx,
-           (^cal.eta1) === 1'bx, (^cal.eta3) === 1'bx};
+           (^digital.sh_req) === 1'bx, (^code) === 1'bx, (^code_valid) === 1'bx,
+           (^cal_done) === 1'bx, (^eta1) === 1'bx, (^eta3) === 1'bx};
     checks++;
     if ((now & ~unknown) != 0)
       $display("FAIL unknown %s: ph in_sel sh first sh_req code code_valid cal_done eta1 eta3 = %b",

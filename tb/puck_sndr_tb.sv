@@ -13,47 +13,15 @@ module puck_sndr_tb #(
 
   logic clk = 1'b0, rst_n = 1'b0;
   real vin = 0.0, vres;
-  wire ph, in_sel, sh, first, dh, dl, sh_req, code_valid, cal_done;
+  wire ph, in_sel, sh, first, dh, dl, code_valid, cal_done;
   wire [9:0] code;
+  wire [15:0] eta1, eta3;
 
-  puck_seq seq (
-      .clk(clk),
-      .rst_n(rst_n),
-      .sh_req(sh_req),
-      .ph(ph),
-      .in_sel(in_sel),
-      .sh(sh),
-      .first(first)
-  );
-
-  puck_adc adc (
-      .clk(clk),
-      .vin(vin),
-      .ph(ph),
-      .in_sel(in_sel),
-      .sh(sh),
-      .first(first),
-      .dh(dh),
-      .dl(dl),
-      .vres(vres)
-  );
-
-  puck_cal #(
+  puck_logic #(
       .LOG_BLOCK(LOG_BLOCK)
-  ) cal (
-      .clk(clk),
-      .rst_n(rst_n),
-      .dh(dh),
-      .dl(dl),
-      .first(first),
-      .sh(sh),
-      .sh_req(sh_req),
-      .code(code),
-      .code_valid(code_valid),
-      .cal_done(cal_done),
-      .eta1(),
-      .eta3()
-  );
+  ) digital (.*);
+
+  puck_adc adc (.*);
 
   // Stimulus, set before each clock edge
   bit noise = 1'b0;
@@ -149,7 +117,7 @@ module puck_sndr_tb #(
       took++;
     end
     $display("%s: cal_done %0d after %0d conversions, eta1 %0d eta3 %0d", shape, cal_done, took,
-             cal.eta1, $signed(cal.eta3));
+             eta1, $signed(eta3));
 
     // Record a coherent -1 dBFS sine once no conversion in flight holds the old input; without
     // cal_done the engine's codes stay at radix 2 and the record shows it
@@ -160,8 +128,8 @@ module puck_sndr_tb #(
     convert(2);
     $fwrite(out, "# record %0d cycles %0d log_block %0d calibrated on %s\n", count, cycles,
             LOG_BLOCK, shape);
-    $fwrite(out, "# engine eta1 %0d eta3 %0d cal_done %0d after %0d conversions\n", cal.eta1,
-            $signed(cal.eta3), cal_done, took);
+    $fwrite(out, "# engine eta1 %0d eta3 %0d cal_done %0d after %0d conversions\n", eta1,
+            $signed(eta3), cal_done, took);
     armed = 1'b1;
     wait (recorded >= count);
     $fclose(out);
