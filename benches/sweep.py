@@ -1,7 +1,7 @@
 """MDAC large-signal sweep and its fit."""
 import numpy as np
 
-from benches import sim
+from benches import shared, sim
 from model import stage
 
 T = sim.T_CLK
@@ -159,7 +159,8 @@ def run_sweep(ngroups=GROUPS, folder=".", stop=None, period=T):
 
     Each set's fit holds beta1, beta3, eps and c (model/stage.py, fit_sweep), and the memory,
     cycle-1 and residual keys described there. period: the clock period (design review R8 runs
-    the sweep with it doubled).
+    the sweep with it doubled). A bench that finds the same sweep run by another bench at this
+    corner reads that run (benches/shared.py).
     """
     name, vdd = sim.corner()
     groups = plan(ngroups)
@@ -168,7 +169,7 @@ def run_sweep(ngroups=GROUPS, folder=".", stop=None, period=T):
     out.mkdir(exist_ok=True)
     (out / "stimuli.spice").write_text(text)
     deck = sim.write_deck("mdac_sweep.sp", f"{folder}/mdac_sweep.sp", {"TSTOP": f"{tstop:.6e}"})
-    sim.run(deck, stop=stop)
+    shared.run(deck, ["sweep.dat"], stop)     # the gain, model and conv benches share it
     wave = sim.read_wrdata(deck.parent / "sweep.dat", ["outd", "outc"])
     return fit(allg, wave, period)
 
