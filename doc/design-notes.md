@@ -148,7 +148,8 @@ name the run that made them; all are schematic simulations unless said otherwise
     reproducers through at 2.8 times the cost. With a 0.5 ns cap every deck ran through except
     two staircase runs (tt at 6.00 us, node refn; ff at 6.29 us, node refp) in the first whole
     run; with a 0.25 ns cap both ran to their ends (conv at tt and ff, 80 CPU-minutes each).
-    The staircase deck keeps 0.25 ns, every other long deck 0.5 ns, and the memory bench, which
+    The staircase deck kept 0.25 ns (0.5 ns with KLU since, below), every other long deck 0.5 ns,
+    and the memory bench, which
     stopped at ss with a 2 ns cap and a 1 ns grid after each edge, also 0.5 ns.
   - A stop at ff was traced to the instant when the clock buffer's input inverter begins to
     switch (0.3 ns into the edge; the last accepted point was accepted, and no step from it
@@ -195,6 +196,29 @@ name the run that made them; all are schematic simulations unless said otherwise
   twelve staircase runs (0.25 ns cap, 3.0 us of start-up before the first level) over 24
   CPU-minutes; the run had passed 80 minutes when the staircases were still running
   (signoff/pending: ci-time, model-cpu).
+
+- **The whole CI did not finish in its two hours.** The signoff run with the model bench took
+  84 minutes for its rows and then ran the planted faults with two runs at a time, the model
+  bench's fault at three corners among them; CI's 120 minutes ran out. The conv bench started
+  22 minutes into the run (signoff starts benches in the order of the locked rows) and its twelve
+  staircase runs, with 16 ngspice runs on 8 cores, took 57 to 60 minutes each. The gain, model and
+  conv benches each ran the same MDAC sweep at each corner. Fixes:
+  - *One sweep a corner.* `benches/shared.py` runs a deck once and lets the other benches read
+    its output. A run is keyed on the deck's text, the project files it includes, the corner's
+    header and the subcircuits of the cells' netlist that it reaches, so the conv bench's netlist
+    (which also holds the sequencer) finds the gain and model benches' sweep, and a patched copy
+    misses it. The first bench runs it while the others wait on a lock. This saves six sweeps of
+    about 10 CPU-minutes each.
+  - *The staircase at 0.5 ns with KLU.* The twelve staircase runs of the clean-clone run, rerun
+    from the same decks with KLU and a 0.5 ns step cap, all ran through and took about 18
+    CPU-minutes each with 12 to 15 runs on the 8 cores (0.25 ns: over 24 in the clean-clone run).
+    Every decision was the same at tt and ss, R1 to R3 stayed within 0.04 mV of the 0.25 ns runs,
+    and the bench's figures (max_err, code_err, resid_err) were 2 LSB, 1 LSB and 1.10 mV at tt,
+    2, 3 and 4.53 at ss, and 2, 2 and 3.68 at ff, against 2, 1, 1.10; 2, 3, 4.52; 2, 3, 3.69 at
+    0.25 ns. At ff one late decision of one level differs from the 0.25 ns run.
+  - *Tried and dropped.* ngspice's snapshot (`snsave`, `snload`) to share the start-up of the
+    four staircase runs: snload crashed with a segmentation fault on a comparator deck with the
+    kit's OSDI devices. The sweep at a 1 ns cap with KLU stopped at ss (13.0 us, refp).
 
 ## Measurement
 
