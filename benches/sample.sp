@@ -18,8 +18,8 @@ puck-loop sample: distortion of the vin sample near fs/2
 .param tvdelay = 0.35n
 .csparam tfirst = {tfirst}
 
-* Set vcmi to the level the bias cell gives at each corner (tt 0.48, ss 0.57, ff 0.40 V)
-.param vcmi = {vdd < 1.14 ? 0.57 : (vdd > 1.26 ? 0.40 : 0.48)}
+* Set vcmi to the level the bias cell gives at each corner (tt 0.52, ss 0.62, ff 0.43 V)
+.param vcmi = {vdd < 1.14 ? 0.62 : (vdd > 1.26 ? 0.43 : 0.52)}
 
 * tA is open below 10 % of vdd (its gate then sits well under vcmi); vA still above 90 %
 .csparam vtoff = {0.1 * vdd}
@@ -38,13 +38,13 @@ rsp sp vinp 100
 rsn sn vinn 100
 
 * Copies of clkgen's output gates for tA and vA (its cg_aoi21, cg_nor3 and cg_pair)
-.subckt drive_aoi21 a1 a2 b y vdd vss
-XMpa1 p1 a1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMpa2 p1 a2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMpb y b p1 vdd sg13_lv_pmos w=1.2u l=0.13u
-XMna1 y a1 n1 vss sg13_lv_nmos w=0.5u l=0.13u
-XMna2 n1 a2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u
+.subckt drive_aoi21 a1 a2 b y vdd vss wn=0.5u wp=1.2u
+XMpa1 p1 a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XMpa2 p1 a2 vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XMpb y b p1 vdd sg13_lv_pmos w={wp} l=0.13u
+XMna1 y a1 n1 vss sg13_lv_nmos w={wn} l=0.13u
+XMna2 n1 a2 vss vss sg13_lv_nmos w={wn} l=0.13u
+XMnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends drive_aoi21
 
 .subckt drive_nor3 a b c y vdd vss
@@ -56,16 +56,16 @@ XMnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMnc y c vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends drive_nor3
 
-.subckt drive_pair x xb vdd vss
-XMp xb x vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XMn xb x vss vss sg13_lv_nmos w=0.5u l=0.13u
+.subckt drive_pair x xb vdd vss wn=0.5u wp=1.0u
+XMp xb x vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XMn xb x vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends drive_pair
 
 * Open tA at the clk edge and vA 0.35 ns later
 vwt wt 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tconv - ttrack} {tconv})
 vwv wv 0 pulse(0 {vdd} {tfirst + tvdelay} {tedge} {tedge} {tconv - ttrack} {tconv})
-XtA wt vdd 0 tA vdd 0 drive_aoi21
-XtAb tA tAb vdd 0 drive_pair
+XtA wt vdd 0 tA vdd 0 drive_aoi21 wn=1.5u wp=3.6u
+XtAb tA tAb vdd 0 drive_pair wn=1.5u wp=3u
 XvA wv 0 0 vA vdd 0 drive_nor3
 XvAb vA vAb vdd 0 drive_pair
 
@@ -81,10 +81,18 @@ vbfn cfBn vcmi dc 0
 Xcap tAp tAn csAp csAn cfAp cfAn vcmi vcmi vcmi vcmi vcmi vcmi 0 caparray
 
 * Top plates to vcmi through sw's tA gates; the open aA gates load them as in the MDAC
-XNtAp tAp tA vcmi 0 sg13_lv_nmos w=4u l=0.13u
-XPtAp tAp tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
-XNtAn tAn tA vcmi 0 sg13_lv_nmos w=4u l=0.13u
-XPtAn tAn tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XNtAp1 tAp tA vcmi 0 sg13_lv_nmos w=4u l=0.13u
+XNtAp2 tAp tA vcmi 0 sg13_lv_nmos w=4u l=0.13u
+XNtAp3 tAp tA vcmi 0 sg13_lv_nmos w=4u l=0.13u
+XPtAp1 tAp tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XPtAp2 tAp tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XPtAp3 tAp tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XNtAn1 tAn tA vcmi 0 sg13_lv_nmos w=4u l=0.13u
+XNtAn2 tAn tA vcmi 0 sg13_lv_nmos w=4u l=0.13u
+XNtAn3 tAn tA vcmi 0 sg13_lv_nmos w=4u l=0.13u
+XPtAn1 tAn tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XPtAn2 tAn tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XPtAn3 tAn tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
 XNaAp tAp 0 vcmi 0 sg13_lv_nmos w=4u l=0.13u
 XPaAp tAp vdd vcmi vdd sg13_lv_pmos w=8u l=0.13u
 XNaAn tAn 0 vcmi 0 sg13_lv_nmos w=4u l=0.13u

@@ -150,11 +150,11 @@ Xstx t1 t4b stx vdd vss cg_nand2                       ; low T1..T4
 Xstb1 stx stxb vdd vss cg_inv
 Xstb2 stxb stb vdd vss cg_inv wn=0.5u wp=1.0u
 
-* ---- top plates: open straight from clk
-XtA clk nf phl tA vdd vss cg_aoi21                    ; A samples in even cycles (phl = 0)
-XtAb tA tAb vdd vss cg_pair
-XtB clk nf phlb tB vdd vss cg_aoi21
-XtBb tB tBb vdd vss cg_pair
+* ---- top plates: open straight from clk, three times the unit gate for sw's three tA gates a side
+XtA clk nf phl tA vdd vss cg_aoi21 wn=1.5u wp=3.6u   ; A samples in even cycles (phl = 0)
+XtAb tA tAb vdd vss cg_inv wn=1.5u wp=3u
+XtB clk nf phlb tB vdd vss cg_aoi21 wn=1.5u wp=3.6u
+XtBb tB tBb vdd vss cg_inv wn=1.5u wp=3u
 
 * ---- bottom plates of the sampling set, vin switch, comparator bus (open at T1)
 XsA s2b phl c0 sAx vdd vss cg_nor3                   ; sA, sB drive six 8u/16u gates a side

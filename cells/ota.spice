@@ -3,30 +3,29 @@
 *
 * NMOS input pair whose drains are the outputs, cascoded PMOS current-source loads, NMOS tail in
 * two equal halves: one at vbn, one steered by the switched-capacitor CMFB through cmc (needs
-* cmc = vbcm for 13 + 13 uA). A0 = gm1*(ro1 || Rcascode_p) ~ gm1*ro1, ro1 that of the stacked input
+* cmc = vbcm for 19.5 + 19.5 uA). A0 = gm1*(ro1 || Rcascode_p) ~ gm1*ro1, ro1 that of the stacked input
 * device: no separately biased NMOS cascode, so each output can swing down to about one saturation
 * voltage above the tail node (about 0.15 V).
-* Every device is 13 fingers of the bias cell's 1 uA unit finger (same finger width and length),
+* Every device is 13 fingers of the bias cell's 1.5 uA unit finger (same finger width and length),
 * so the bias cell's replicas set the currents and the node voltages of this cell.
 .subckt ota inp inn outp outn cmc vbn vbp vbpc vdd vss
-* input pair, 13 uA each: each input device is two stacked 13 x 1.7/0.75 um devices with a common
-* gate (drain-side XM1/XM2, source-side XM1S/XM2S), moderate inversion (gm/Id ~ 18 at tt) for
-* gm >= 210 uS at ff. The lower device runs at a small drain-source voltage and degenerates the
+* input pair, 19.5 uA each: each input device is two stacked 13 x 1.7/0.75 um devices with a common
+* gate (drain-side XM1/XM2, source-side XM1S/XM2S), moderate inversion, gm 305 uS at ff
+* (core_ota). The lower device runs at a small drain-source voltage and degenerates the
 * upper one: in the kit's models the stack reaches gm*ro ~ 33 dB at Vds ~ 0.4 V, where a single
 * 1.5 um device of the same area reaches 29 dB (Cgg ~ 0.16 pF either way).
 XM1 outp inp sp vss sg13_lv_nmos w=22.1u l=0.75u ng=13
 XM1S sp inp tail vss sg13_lv_nmos w=22.1u l=0.75u ng=13
 XM2 outn inn sn vss sg13_lv_nmos w=22.1u l=0.75u ng=13
 XM2S sn inn tail vss sg13_lv_nmos w=22.1u l=0.75u ng=13
-* PMOS current sources, 13 uA each: 13 x 2.5/1 um fingers, Vdsat ~ 0.12 V at ss (headroom 0.27 V
-* for the pair of devices above a 0.81 V output at 1.08 V)
+* PMOS current sources, 19.5 uA each: 13 x 2.5/1 um fingers (the pair of devices above a 0.81 V
+* output at 1.08 V has 0.27 V)
 XM3 psp vbp vdd vdd sg13_lv_pmos w=32.5u l=1u ng=13
 XM4 psn vbp vdd vdd sg13_lv_pmos w=32.5u l=1u ng=13
-* PMOS cascodes: 13 x 2/0.4 um fingers, near weak inversion (Vdsat ~ 0.11 V at ss); their
-* source node pole sits above 300 MHz
+* PMOS cascodes: 13 x 2/0.4 um fingers, near weak inversion; their source node pole sits above 300 MHz
 XM5 outp vbpc psp vdd sg13_lv_pmos w=26u l=0.4u ng=13
 XM6 outn vbpc psn vdd sg13_lv_pmos w=26u l=0.4u ng=13
-* tail halves, 13 uA each: 13 x 3/1 um fingers, Vdsat ~ 0.10-0.14 V under a 0.15 V tail node
+* tail halves, 19.5 uA each: 13 x 3/1 um fingers under a 0.15 V tail node
 XM7 tail vbn vss vss sg13_lv_nmos w=39u l=1u ng=13
 XM8 tail cmc vss vss sg13_lv_nmos w=39u l=1u ng=13
 .ends ota

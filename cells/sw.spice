@@ -12,11 +12,21 @@
 
 * ---- set A ----
 * tA: top plates to vcmi while A samples (the sample instant is its opening edge); vcmi level,
-* where the PMOS carries most of the current at ss; small for the summing node's parasitic
-XNtAp tAp tA vcmi vss sg13_lv_nmos w=4u l=0.13u
-XPtAp tAp tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
-XNtAn tAn tA vcmi vss sg13_lv_nmos w=4u l=0.13u
-XPtAn tAn tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+* where the PMOS carries most of the current at ss. Three unit gates a side: with one, the held
+* sample lagged vin by 26 ns at ss, which the comparators do not see, and the sine calibration read
+* the slope-dependent shift of D1's decision points as gain (design notes, settling at ss)
+XNtAp1 tAp tA vcmi vss sg13_lv_nmos w=4u l=0.13u
+XNtAp2 tAp tA vcmi vss sg13_lv_nmos w=4u l=0.13u
+XNtAp3 tAp tA vcmi vss sg13_lv_nmos w=4u l=0.13u
+XPtAp1 tAp tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XPtAp2 tAp tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XPtAp3 tAp tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XNtAn1 tAn tA vcmi vss sg13_lv_nmos w=4u l=0.13u
+XNtAn2 tAn tA vcmi vss sg13_lv_nmos w=4u l=0.13u
+XNtAn3 tAn tA vcmi vss sg13_lv_nmos w=4u l=0.13u
+XPtAn1 tAn tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XPtAn2 tAn tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XPtAn3 tAn tAb vcmi vdd sg13_lv_pmos w=8u l=0.13u
 * aA: top plates to the summing node while A amplifies
 XNaAp tAp aA sump vss sg13_lv_nmos w=4u l=0.13u
 XPaAp tAp aAb sump vdd sg13_lv_pmos w=8u l=0.13u
@@ -91,10 +101,18 @@ XNkAf3 cfAp clrA cfAn vss sg13_lv_nmos w=8u l=0.13u
 XPkAf3 cfAp clrAb cfAn vdd sg13_lv_pmos w=16u l=0.13u
 
 * ---- set B (mirrors A; B never samples vin) ----
-XNtBp tBp tB vcmi vss sg13_lv_nmos w=4u l=0.13u
-XPtBp tBp tBb vcmi vdd sg13_lv_pmos w=8u l=0.13u
-XNtBn tBn tB vcmi vss sg13_lv_nmos w=4u l=0.13u
-XPtBn tBn tBb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XNtBp1 tBp tB vcmi vss sg13_lv_nmos w=4u l=0.13u
+XNtBp2 tBp tB vcmi vss sg13_lv_nmos w=4u l=0.13u
+XNtBp3 tBp tB vcmi vss sg13_lv_nmos w=4u l=0.13u
+XPtBp1 tBp tBb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XPtBp2 tBp tBb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XPtBp3 tBp tBb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XNtBn1 tBn tB vcmi vss sg13_lv_nmos w=4u l=0.13u
+XNtBn2 tBn tB vcmi vss sg13_lv_nmos w=4u l=0.13u
+XNtBn3 tBn tB vcmi vss sg13_lv_nmos w=4u l=0.13u
+XPtBn1 tBn tBb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XPtBn2 tBn tBb vcmi vdd sg13_lv_pmos w=8u l=0.13u
+XPtBn3 tBn tBb vcmi vdd sg13_lv_pmos w=8u l=0.13u
 XNaBp tBp aB sump vss sg13_lv_nmos w=4u l=0.13u
 XPaBp tBp aBb sump vdd sg13_lv_pmos w=8u l=0.13u
 XNaBn tBn aB sumn vss sg13_lv_nmos w=4u l=0.13u

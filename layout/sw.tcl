@@ -10,8 +10,12 @@ set bus_step 0.65
 
 # Columns: name, NMOS and PMOS width (um), the two switched nets, NMOS and PMOS gate
 set set_a {
-    tAp  4 8  tAp vcmi tA tAb
-    tAn  4 8  tAn vcmi tA tAb
+    tAp1 4 8  tAp vcmi tA tAb
+    tAp2 4 8  tAp vcmi tA tAb
+    tAp3 4 8  tAp vcmi tA tAb
+    tAn1 4 8  tAn vcmi tA tAb
+    tAn2 4 8  tAn vcmi tA tAb
+    tAn3 4 8  tAn vcmi tA tAb
     aAp  4 8  tAp sump aA aAb
     aAn  4 8  tAn sumn aA aAb
     sAp1 8 16 csAp outp sA sAb
@@ -56,8 +60,12 @@ set middle {
     con  2 4  cbn outn cout coutb
 }
 set set_b {
-    tBp  4 8  tBp vcmi tB tBb
-    tBn  4 8  tBn vcmi tB tBb
+    tBp1 4 8  tBp vcmi tB tBb
+    tBp2 4 8  tBp vcmi tB tBb
+    tBp3 4 8  tBp vcmi tB tBb
+    tBn1 4 8  tBn vcmi tB tBb
+    tBn2 4 8  tBn vcmi tB tBb
+    tBn3 4 8  tBn vcmi tB tBb
     aBp  4 8  tBp sump aB aBb
     aBn  4 8  tBn sumn aB aBb
     sBp1 8 16 csBp outp sB sBb
