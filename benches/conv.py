@@ -28,6 +28,7 @@ LEVELS = [level for run in RUNS for level in run]
 RESET_CYCLES = 10.5
 FIRST_CYCLE0 = 11           # the rising edge that starts the first level's conversion
 NCYC = stage.N_DECISIONS    # cycles per conversion
+STEPS = ("0.5n", "0.25n")    # step caps: the second only for a run that stopped at the first
 
 
 def level_volts(code):
@@ -107,14 +108,27 @@ def residues_of(wave, t_start):
 
 
 def run_staircase(vdd, levels, folder, stop=None):
-    """Writes and runs one staircase run; returns (convs, t_conv, deck)."""
+    """Writes and runs one staircase run; returns (convs, t_conv, deck).
+
+    A run that stops with 'timestep too small' at the 0.5 ns step cap is run again at 0.25 ns,
+    and says so; the stopped run's log is kept beside it.
+    """
     text, tstop, convs, t_conv = stimuli(vdd, levels)
     out = sim.Path(sim.env("SIGNOFF_DIR")) / folder
     out.mkdir(exist_ok=True)
     (out / "stimuli.spice").write_text(text)
-    deck = sim.write_deck("staircase.sp", f"{folder}/staircase.sp", {"TSTOP": f"{tstop:.6e}"})
-    sim.run(deck, stop=stop)
-    return convs, t_conv, deck
+    for step in STEPS:
+        deck = sim.write_deck("staircase.sp", f"{folder}/staircase.sp",
+                              {"TSTOP": f"{tstop:.6e}", "TSTEP": step})
+        try:
+            sim.run(deck, stop=stop)
+            return convs, t_conv, deck
+        except sim.SimError as exc:
+            if "timestep too small" not in str(exc).lower() or step == STEPS[-1]:
+                raise
+            deck.with_suffix(".log").rename(out / f"staircase.stopped_{step}.log")
+            print(f"# {folder}: stopped at the {step} step cap ({exc}); run again at the next",
+                  flush=True)
 
 
 def model_stage(fits):

@@ -180,6 +180,9 @@ let vcmi_v = v(xa0.vcmi)
 set otaval = "$&ota_ua"
 set biasval = "$&bias_ua"
 set vcmival = "$&vcmi_v"
+* reset: the ac analysis solves the operating point again, and from the state op leaves its gmin
+* and source stepping failed at tt (the transient op that followed ran past 30 minutes)
+reset
 ac dec 40 1k 1g
 * Tian: Tv = -va/vb, Ti = -ia/ib with ia = -i(probe) (OTA to load), ib = ia + injected current
 let tvd1 = -(v(adv1p)-v(adv1n))/(v(bdv1p)-v(bdv1n))

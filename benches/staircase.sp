@@ -37,11 +37,11 @@ Cfirst first 0 5f
 * supplies and references ramp in 100 ns, so the run starts from the trivial all-zero point (the
 * operating point of clkgen at ss does not solve); bias and common mode settle within the first
 * 22 cycles (the startup bench shows a slower 1 us ramp).
-* step cap 0.5 ns with KLU: with the default solver two runs stopped at 0.5 ns (a clock edge,
-* refn, refp), and 0.25 ns cost twice the time; with KLU the twelve runs at tt, ss and ff ran
-* through and gave R1-R3 within 0.04 mV of the 0.25 ns runs
+* step cap 0.5 ns with KLU: with the default solver two runs stopped at 0.5 ns (a clock
+* edge, refn, refp), and 0.25 ns cost twice the time. A run that stops is run again at 0.25 ns
+* (benches/conv.py).
 .options klu
-.tran 0.5n {TSTOP}
+.tran {TSTEP} {TSTOP}
 .control
 set num_threads=1
 run

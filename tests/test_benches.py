@@ -280,3 +280,43 @@ def test_model_residues_refuse_a_short_record():
     levels, residues = converted(fits, [0.1])
     with pytest.raises(ValueError):
         conv.model_residues(fits, levels, [residues[0][:5]])
+
+
+def staircase_runner(tmp_path, monkeypatch, outcomes):
+    """conv.run_staircase with ngspice replaced: each call takes the next outcome (None or an
+    error message) and the decks' step caps are recorded."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    steps = []
+
+    def write_deck(template, name, extra=None):
+        steps.append(extra["TSTEP"])
+        path = tmp_path / name
+        path.write_text("* deck\n")
+        return path
+
+    def run(deck, stop=None):
+        deck.with_suffix(".log").write_text("log\n")
+        message = outcomes.pop(0)
+        if message:
+            raise sim.SimError(message)
+
+    monkeypatch.setattr(sim, "write_deck", write_deck)
+    monkeypatch.setattr(sim, "run", run)
+    return steps
+
+
+def test_a_stopped_staircase_runs_again_at_the_finer_step(tmp_path, monkeypatch):
+    steps = staircase_runner(tmp_path, monkeypatch, ["doAnalyses: TRAN:  Timestep too small", None])
+    conv.run_staircase(1.2, conv.RUNS[0], "stair0")
+    assert steps == ["0.5n", "0.25n"]
+    assert (tmp_path / "stair0" / "staircase.stopped_0.5n.log").exists()
+
+
+def test_a_staircase_that_stops_at_every_step_or_fails_otherwise_raises(tmp_path, monkeypatch):
+    staircase_runner(tmp_path, monkeypatch, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(sim.SimError):
+        conv.run_staircase(1.2, conv.RUNS[0], "stair0")
+    steps = staircase_runner(tmp_path, monkeypatch, ["singular matrix", None])
+    with pytest.raises(sim.SimError):
+        conv.run_staircase(1.2, conv.RUNS[0], "stair1")
+    assert steps == ["0.5n"]

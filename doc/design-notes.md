@@ -220,6 +220,20 @@ name the run that made them; all are schematic simulations unless said otherwise
     four staircase runs: snload crashed with a segmentation fault on a comparator deck with the
     kit's OSDI devices. The sweep at a 1 ns cap with KLU stopped at ss (13.0 us, refp).
 
+- **A staircase run at ss stopped with the present cells.** With the mirrors at 1.5 uA a finger and
+  three tA gates, the second staircase run at ss (levels 819 and 205) stopped at 7.286 us (timestep
+  too small, refn, 0.5 ns cap with KLU); the other eleven ran through. The same deck ran through at
+  0.25 ns with KLU (19 CPU-minutes) and without KLU. The stop is not mended at its cause: conv.py
+  runs a stopped staircase again at 0.25 ns and prints that it did, and the stopped run's log stays
+  beside it. The ff sweep of attempt 2 (below) stopped too (3.43 us, dh_b); with 1 kOhm and 10 fF
+  of wiring on the bench's logic inputs, or at 0.25 ns, it ran through, and the present cells'
+  sweep runs through as it is.
+- **The loop bench hung at tt with the present cells.** Its first operating point converged by
+  source stepping, but the ac analysis solves the operating point again, and from the state that
+  op leaves both gmin and source stepping failed; the transient operating point that followed had
+  not ended after 30 minutes. Fix: `reset` between op and ac, so the second solution takes the
+  first one's path (tt, ss and ff: 94.4, 97.5, 94.8 degrees).
+
 ## Measurement
 
 - **Set B's gain read 0.915 at tt and 0.395 at ss** (gain bench, per-set cubic fit) while its
@@ -423,9 +437,26 @@ name the run that made them; all are schematic simulations unless said otherwise
   earlier pair on the cells before those fixes (the clean-clone run's ss sweep against the same
   deck with the period doubled) gave the same picture: gain 0.9956 (A) and 0.9877 (B), 0.49 /
   1.15 mV rms left. Cause: the amplification phase at ss ends before the residue settles, and
-  resets alone do not make the start state fixed. Fix: not made; it belongs to the amplifier's
-  gm and the switch loads at ss. The model carries the fitted history terms, so its ss SNDR is what
-  those terms give (signoff/pending: sndr, sndr_gain).
+  resets alone do not make the start state fixed. Fix: more current in the amplifier, below.
+- **Three attempts at the ss settling.** Each was judged first on the MDAC sweep at ss (gain bench,
+  extracted core) and then on the model bench.
+  1. *Every mirror current 1.5 times* (the bias cell's reference diode at two 2/1 um fingers for
+     the 2 uA, so each 3/1 um unit finger carries 1.5 uA; the amplifier at 39 uA). The fit at ss
+     got worse: 3.25 mV rms, beta3 −1.42, a cycle-1 gain of 1.8e-2. Cause: vcmi's resistor
+     carried the larger current too, so the tail node rose from 0.15 to about 0.22 V and the
+     output's lower swing went with it.
+  2. *The same currents with vcmi's resistor at two thirds* (rppd 0.5 x 180 um), which keeps the
+     tail node at 0.15 V. At ss the fit left 0.130 mV rms, residue memory 5.2e-5, vin memory
+     1.2e-3 and a cycle-1 gain of 7.9e-5 (from 0.57 mV, 3.3e-3, 1.0e-2 and 6.9e-3), and the model
+     gave 58.2 dB after the noise calibration but 46.9 dB after the sine calibration: the 26 ns
+     sampling lag (next note) remained. The ff sweep of this netlist stopped at 3.43 us (timestep
+     too small, dh_b).
+  3. *Attempt 2 with three tA gates a side* (sw, three 4u/8u columns for each top-plate switch,
+     clkgen's tA and tB drivers three times wider, benches/sample.sp following both). The model
+     at ss gave 58.5 dB (sine) and 58.6 dB (noise calibration), sndr_gain 23.2 dB. This is the
+     design now. Its cost is power (85.2 uW at tt against 58.3 uW) and vcmi, which rises with the
+     input devices' VGS to 0.52 / 0.62 / 0.43 V at tt / ss / ff (operating point of the bias
+     cell; sample.sp sets these levels).
 - **The comparators' valid timing does not explain the sweep against the conversions.** At ss the
   staircase residues of the clean-clone run depart from its sweep's fit by −2.7 mV per unit of k
   (least squares over cycles 3–12 of the eight levels). The sweep drove the DAC's valid from a
@@ -463,12 +494,14 @@ name the run that made them; all are schematic simulations unless said otherwise
   apart by up to ±4 mV with the sign of the slope, and the engine reads the extra overlap as a
   gain error: eta1 0.5205 after the sine calibration against 0.5289 after noise and about 0.535
   from the sweep, 44.5 dB. With the lag set to 0 in the same parameter file the model gives
-  49.8 dB; with the vin memory also 0, 56.8 dB; with the cycle-1 gain also 0, 59.1 dB. Fix: not
-  made. `benches/sample.sp` holds a copy of the tA gates that must follow sw when they change.
+  49.8 dB; with the vin memory also 0, 56.8 dB; with the cycle-1 gain also 0, 59.1 dB. Fix: three
+  tA gates a side with wider drivers (attempt 3 above). `benches/sample.sp` holds a copy of the tA
+  gates and drivers that must follow sw and clkgen when they change.
 - **History effects in the ss sweep.** At ss the fit leaves 0.49 mV rms, and the vin memory
   (6.3e-3 ± 1.2e-3), residue memory (2.3e-3 ± 0.5e-3) and cycle-1 gain (7.3e-3 ± 1.7e-3) come out
   at 4 to 5 standard errors, far above the memory bench's figures. Terms in |R| or R² do not lower
-  the residual. The doubled-phase run above shows where they come from.
+  the residual. The doubled-phase run above shows where they come from, and with the amplifier at
+  1.5 uA a finger the ss fit leaves 0.15 mV with memory 2.1e-5 and vin memory 1.0e-3.
 - **A missing clear is no model fault.** A first planted fault tied the clear decode's window
   input of both sets to vdd (no set cleared in any gap). At tt the sweep then read mu = −1.4e-4 and
   mu_in = 7.4e-4 and the SNDR stayed at 58.2 / 58.4 dB: the sampling sets settle through the
