@@ -70,12 +70,15 @@ Review of the plan
    * - R8
      - Settling at ss ignored the wcs capacitors and the cycle-0 overdrive.
      - medium
-     - Resets make the start state fixed and the remainder a gain term.
-     - ``make gain-doubled`` (the sweep at ss with the clock period doubled, extracted core): the
-       doubled phase differs from the nominal one by a gain of +0.90 % (set A) and +1.58 % (set B)
-       and 1.9 mV rms besides, and the nominal phase fits memory and cycle-1 terms that the doubled
-       one does not show. Not met: the ss phase does not settle to a gain term
-       (``signoff/pending``: gain-doubled-phase).
+     - Resets make the start state fixed and the remainder a gain term; the bias mirrors carry
+       1.5 uA a finger (the amplifier 39 uA), with vcmi's resistor keeping the tail at 0.15 V.
+     - ``make gain-doubled`` (the sweep at ss with the clock period doubled, extracted core) on the
+       amplifier at 1 uA a finger: the doubled phase differed by a gain of +0.90 % (set A) and
+       +1.58 % (set B) and 1.9 mV rms besides, and the nominal phase fitted memory and cycle-1
+       terms. With 1.5 uA a finger the nominal ss sweep (``gain``, whole run) fits 0.153 mV rms with
+       residue memory 2.1e-5, vin memory 1.0e-3 and a cycle-1 gain of −4.5e-4; the doubled period
+       is not rerun (``signoff/pending``: gain-doubled-phase). Three attempts are in the design
+       notes.
    * - R9
      - The DAC decode read latches that still held the previous decision.
      - high

@@ -282,10 +282,12 @@ def test_model_residues_refuse_a_short_record():
         conv.model_residues(fits, levels, [residues[0][:5]])
 
 
-def staircase_runner(tmp_path, monkeypatch, outcomes):
+def staircase_runner(tmp_path, monkeypatch, outcomes, corner="tt"):
     """conv.run_staircase with ngspice replaced: each call takes the next outcome (None or an
     error message) and the decks' step caps are recorded."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08" if corner == "ss" else "1.2")
     steps = []
 
     def write_deck(template, name, extra=None):
@@ -320,3 +322,13 @@ def test_a_staircase_that_stops_at_every_step_or_fails_otherwise_raises(tmp_path
     with pytest.raises(sim.SimError):
         conv.run_staircase(1.2, conv.RUNS[0], "stair1")
     assert steps == ["0.5n"]
+
+
+def test_a_run_known_to_stop_starts_at_the_finer_step(tmp_path, monkeypatch):
+    steps = staircase_runner(tmp_path, monkeypatch, [None, None], corner="ss")
+    conv.run_staircase(1.08, conv.RUNS[1], "stair1")
+    conv.run_staircase(1.08, conv.RUNS[0], "stair0")
+    assert steps == ["0.25n", "0.5n"]
+    staircase_runner(tmp_path, monkeypatch, ["Timestep too small"], corner="ss")
+    with pytest.raises(sim.SimError):
+        conv.run_staircase(1.08, conv.RUNS[1], "stair1")

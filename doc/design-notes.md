@@ -225,7 +225,14 @@ name the run that made them; all are schematic simulations unless said otherwise
   too small, refn, 0.5 ns cap with KLU); the other eleven ran through. The same deck ran through at
   0.25 ns with KLU (19 CPU-minutes) and without KLU. The stop is not mended at its cause: conv.py
   runs a stopped staircase again at 0.25 ns and prints that it did, and the stopped run's log stays
-  beside it. The ff sweep of attempt 2 (below) stopped too (3.43 us, dh_b); with 1 kOhm and 10 fF
+  beside it. In the whole run the stopped attempt and its rerun made that run the last of the
+  sign-off, so the run that stops (`FINE_FROM_START` in conv.py) now starts at 0.25 ns.
+- **The signoff queue left the conv bench waiting.** In the whole run of 2026-12-21 evening the
+  queue's eight slots went to the model bench (its three sweeps, 22 minutes), power, the offset
+  samples and the three gain benches, which hold their slots while they wait for the model
+  bench's sweep; conv started 22 minutes into the run and its ss runs ended it. `make check` now
+  runs `signoff run` with twelve slots, so conv starts within the first minutes; the model and
+  flow benches' time-outs went to 60 and 45 minutes for the heavier sharing of the cores. The ff sweep of attempt 2 (below) stopped too (3.43 us, dh_b); with 1 kOhm and 10 fF
   of wiring on the bench's logic inputs, or at 0.25 ns, it ran through, and the present cells'
   sweep runs through as it is.
 - **The loop bench hung at tt with the present cells.** Its first operating point converged by
