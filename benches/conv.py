@@ -28,10 +28,11 @@ LEVELS = [level for run in RUNS for level in run]
 RESET_CYCLES = 10.5
 FIRST_CYCLE0 = 11           # the rising edge that starts the first level's conversion
 NCYC = stage.N_DECISIONS    # cycles per conversion
-STEPS = ("0.5n", "0.25n")    # step caps: the second only for a run that stopped at the first
-# runs that stop at 0.5 ns with the present cells (ss, levels 819 and 205: 7.286 us, refn) start at
-# 0.25 ns, which saves the stopped run
-FINE_FROM_START = {("ss", "stair1")}
+STEP = "0.5n"                # staircase step cap (KLU)
+# the run that stops at 0.5 ns with the present cells (ss, levels 819 and 205: timestep too
+# small at 7.286 us, refn) runs at 0.25 ns; any other stop fails the bench
+FINE_STEP = "0.25n"
+FINE_STEP_RUNS = {("ss", "stair1")}
 
 
 def level_volts(code):
@@ -111,29 +112,16 @@ def residues_of(wave, t_start):
 
 
 def run_staircase(vdd, levels, folder, stop=None):
-    """Writes and runs one staircase run; returns (convs, t_conv, deck).
-
-    A run that stops with 'timestep too small' at the 0.5 ns step cap is run again at 0.25 ns,
-    and says so; the stopped run's log is kept beside it. The runs of FINE_FROM_START start at
-    0.25 ns.
-    """
+    """Writes and runs one staircase run; returns (convs, t_conv, deck)."""
     text, tstop, convs, t_conv = stimuli(vdd, levels)
     out = sim.Path(sim.env("SIGNOFF_DIR")) / folder
     out.mkdir(exist_ok=True)
     (out / "stimuli.spice").write_text(text)
-    steps = STEPS[1:] if (sim.corner()[0], folder) in FINE_FROM_START else STEPS
-    for step in steps:
-        deck = sim.write_deck("staircase.sp", f"{folder}/staircase.sp",
-                              {"TSTOP": f"{tstop:.6e}", "TSTEP": step})
-        try:
-            sim.run(deck, stop=stop)
-            return convs, t_conv, deck
-        except sim.SimError as exc:
-            if "timestep too small" not in str(exc).lower() or step == steps[-1]:
-                raise
-            deck.with_suffix(".log").rename(out / f"staircase.stopped_{step}.log")
-            print(f"# {folder}: stopped at the {step} step cap ({exc}); run again at the next",
-                  flush=True)
+    step = FINE_STEP if (sim.corner()[0], folder) in FINE_STEP_RUNS else STEP
+    deck = sim.write_deck("staircase.sp", f"{folder}/staircase.sp",
+                          {"TSTOP": f"{tstop:.6e}", "TSTEP": step})
+    sim.run(deck, stop=stop)
+    return convs, t_conv, deck
 
 
 def model_stage(fits):

@@ -297,7 +297,6 @@ def staircase_runner(tmp_path, monkeypatch, outcomes, corner="tt"):
         return path
 
     def run(deck, stop=None):
-        deck.with_suffix(".log").write_text("log\n")
         message = outcomes.pop(0)
         if message:
             raise sim.SimError(message)
@@ -307,28 +306,18 @@ def staircase_runner(tmp_path, monkeypatch, outcomes, corner="tt"):
     return steps
 
 
-def test_a_stopped_staircase_runs_again_at_the_finer_step(tmp_path, monkeypatch):
-    steps = staircase_runner(tmp_path, monkeypatch, ["doAnalyses: TRAN:  Timestep too small", None])
-    conv.run_staircase(1.2, conv.RUNS[0], "stair0")
-    assert steps == ["0.5n", "0.25n"]
-    assert (tmp_path / "stair0" / "staircase.stopped_0.5n.log").exists()
-
-
-def test_a_staircase_that_stops_at_every_step_or_fails_otherwise_raises(tmp_path, monkeypatch):
-    staircase_runner(tmp_path, monkeypatch, ["Timestep too small", "Timestep too small"])
-    with pytest.raises(sim.SimError):
-        conv.run_staircase(1.2, conv.RUNS[0], "stair0")
-    steps = staircase_runner(tmp_path, monkeypatch, ["singular matrix", None])
-    with pytest.raises(sim.SimError):
-        conv.run_staircase(1.2, conv.RUNS[0], "stair1")
-    assert steps == ["0.5n"]
-
-
-def test_a_run_known_to_stop_starts_at_the_finer_step(tmp_path, monkeypatch):
+def test_the_run_that_stops_at_the_coarse_step_runs_at_the_fine_one(tmp_path, monkeypatch):
     steps = staircase_runner(tmp_path, monkeypatch, [None, None], corner="ss")
     conv.run_staircase(1.08, conv.RUNS[1], "stair1")
     conv.run_staircase(1.08, conv.RUNS[0], "stair0")
     assert steps == ["0.25n", "0.5n"]
-    staircase_runner(tmp_path, monkeypatch, ["Timestep too small"], corner="ss")
+    steps = staircase_runner(tmp_path, monkeypatch, [None], corner="tt")
+    conv.run_staircase(1.2, conv.RUNS[1], "stair1")
+    assert steps == ["0.5n"]
+
+
+def test_a_stopped_staircase_fails_the_bench(tmp_path, monkeypatch):
+    steps = staircase_runner(tmp_path, monkeypatch, ["Timestep too small"])
     with pytest.raises(sim.SimError):
-        conv.run_staircase(1.08, conv.RUNS[1], "stair1")
+        conv.run_staircase(1.2, conv.RUNS[0], "stair0")
+    assert steps == ["0.5n"]

@@ -223,10 +223,12 @@ name the run that made them; all are schematic simulations unless said otherwise
 - **A staircase run at ss stopped with the present cells.** With the mirrors at 1.5 uA a finger and
   three tA gates, the second staircase run at ss (levels 819 and 205) stopped at 7.286 us (timestep
   too small, refn, 0.5 ns cap with KLU); the other eleven ran through. The same deck ran through at
-  0.25 ns with KLU (19 CPU-minutes) and without KLU. The stop is not mended at its cause: conv.py
-  runs a stopped staircase again at 0.25 ns and prints that it did, and the stopped run's log stays
-  beside it. In the whole run the stopped attempt and its rerun made that run the last of the
-  sign-off, so the run that stops (`FINE_FROM_START` in conv.py) now starts at 0.25 ns.
+  0.25 ns with KLU (19 CPU-minutes). The stop is not mended at its cause. A first
+  fix ran a stopped staircase again at 0.25 ns and printed that it had; in the whole run of
+  2026-12-21 evening the rerun gave the ss figures (2 and 1 LSB, 1.81 mV), but signoff read
+  ngspice's message in the bench's output as a failed run and left conv, resid_agree and
+  resid3_agree unmeasured. Fix: no rerun; that one run (`FINE_STEP_RUNS` in conv.py) runs at 0.25 ns
+  from the start, and any other stop fails the bench.
 - **The signoff queue left the conv bench waiting.** In the whole run of 2026-12-21 evening the
   queue's eight slots went to the model bench (its three sweeps, 22 minutes), power, the offset
   samples and the three gain benches, which hold their slots while they wait for the model
