@@ -65,7 +65,7 @@ Review of the plan
      - The estimator's tests with known η and noise (``tests/test_estimator.py``); after calibration on
        the model the engine's codes lie within 2 LSB worst and 0.47 LSB rms at tt, ss and ff
        (``logic``, model). η3 is held to its physical bounds (``signoff/pending``). ``model``
-       compares the coefficients of 2^17 and 2^19 conversions (row ``settle``): 0.26, 0.19 and 0.08 dB at tt, ss,
+       compares the coefficients of 2^17 and 2^19 conversions (row ``settle``): 0.18, 0.03 and 0.39 dB at tt, ss,
        ff (model, whole run).
    * - R8
      - Settling at ss ignored the wcs capacitors and the cycle-0 overdrive.
@@ -91,8 +91,9 @@ Review of the plan
      - The model and ``stage.fit_sweep`` carry per-set gains and offsets, a middle-level DAC
        offset, the memory of a set's previous charge and of set A's charge in the vin sample, and a
        cycle-1 gain and offset, fitted from a sweep whose groups follow a conversion; ``conv``
-       compares the transistors' residues with them (project row ``resid3_agree``): 1.10, 4.52 and
-       3.69 mV at tt, ss, ff (whole run). Open.
+       compares the transistors' residues with them (project row ``resid3_agree``): 0.25, 1.81 and
+       2.70 mV at tt, ss, ff (bench output of the whole run; signoff left the ss rows of ``conv``
+       unmeasured in that run, design notes). Open at ss and ff.
    * - R11
      - ``in_sel`` alone can't mark cycle 0: vin stayed on the buses through half of cycle 1.
      - high
@@ -146,25 +147,27 @@ Review of the first cut
      - ``memory`` (project rows ``memory_residue``, ``memory_vin``, ``sum_reset``): two
        conversions after previous conversions of −0.44 V and +0.44 V, each sample read as its
        set's top plates open. At ss R1 carried 1.29e-3 of the previous residue before the fix and
-       1.2e-4 after (schematic). On the extracted core R1 carries 2.0e-4, 9.9e-5 and 2.4e-4, the vin sample
-       7.3e-9, 2.5e-6 and 2.9e-8, and the summing-node τ is 0.098, 0.254 and 0.085 of the gap at
-       tt, ss, ff (whole run). The summing-node reset
-       is open at ss; β at ff is 0.427 against 0.435 (``signoff/pending``).
+       1.2e-4 after (schematic). On the extracted core R1 carries 2.2e-4, 2.1e-4 and 2.6e-4, the
+       vin sample 2.6e-9, 6.4e-9 and 3.8e-8, and the summing-node τ is 0.100, 0.192 and 0.086 of
+       the gap at tt, ss, ff (whole run). β at ff was 0.427 against 0.435 and is not measured
+       again since the three tA gates (``signoff/pending``).
    * - D2
      - The plain input transmission gate gives THD −58 dBc near fs/2 at ss.
      - high
      - ``insw``: a 64u/64u transmission gate a bottom plate with its own drivers (a bootstrapped
        gate would forward-bias the PMOS bulks at vdd); set B carries an identical copy held off.
-     - ``sample`` (project row ``input_thd`` ≤ −66 dBc): −72.1 dBc at ss with the extracted
-       capacitor array, against −56.7 dBc for the first cut's 8u/16u gate (schematic). The model
-       carries the sampling lag fitted from the sampling deck at each corner (``model``).
+     - ``sample`` (project row ``input_thd`` ≤ −66 dBc): −71.8 dBc at ss with the extracted
+       capacitor array (whole run), against −56.7 dBc for the first cut's 8u/16u gate
+       (schematic); the planted fault ``insw-narrow-nmos`` is caught by it. The model carries the
+       sampling lag fitted from the sampling deck at each corner (``model``); three tA gates a
+       side cut the 26 ns lag at ss that had biased the sine calibration.
    * - D3
      - The ff common-mode error (+10.9 mV) comes from the CMFB refresh switches' injection.
      - high
      - The refresh capacitors doubled to 100 fF a side.
      - ``startup`` at ff with the schematic cmfb: +10.6 mV or more with 50 fF, +7.0 mV with 100 fF
        (schematic). ``bias_match`` (project row ``bias_cm`` ≤ 3 mV sigma, 30 samples): 4.7 mV with
-       single-finger vbp references, 2.52 mV with six fingers at tt (whole run); the planted fault
+       single-finger vbp references, 2.50 mV with six fingers at tt (whole run); the planted fault
        ``bias-single-finger`` is caught by it.
    * - D4
      - The swing margin is thinner than recorded and the sweep stops short of the largest residue.
@@ -172,15 +175,16 @@ Review of the first cut
      - Sweep k = 0 over ±0.2325 V and k = ±1 to ±0.25 V, fit inside the measured swing.
      - The sweep covers k = 0 over ±0.2325 V and k = ±1 out to ±0.25 V and fits only points
        inside ±0.245 V a side (none left out at tt, ss or ff). ``gain`` prints the fit residual:
-       0.093, 0.57 and 0.29 mV rms at tt, ss, ff against 0.2 mV (whole run; open at ss and ff, ``sweep-fit``).
+       0.089, 0.153 and 0.239 mV rms at tt, ss, ff against 0.2 mV (whole run; open at ff, ``sweep-fit``).
    * - D5
      - Long transients stopped with 'timestep too small' and CI nearly filled its time.
      - high
      - NMOS gate decoupling on the references, stdcell drivers on the bench's logic inputs, a
-       clock wire load, a 1 TOhm shunt on every node, gear with a 0.5 ns step cap (0.25 ns for the
-       staircase), KLU for the sweep and start-up decks; power over one conversion, start-up to
-       6 us, the staircase in four parallel runs that stop together when one fails
-       (doc/design-notes.md).
+       clock wire load, a 1 TOhm shunt on every node, gear with a 0.5 ns step cap and KLU for the
+       sweep, staircase and start-up decks (0.25 ns for the one staircase run at ss that stops at
+       0.5 ns); power over one conversion, start-up to 6 us, the staircase in four parallel runs
+       that stop together when one fails; one MDAC sweep a corner shared by the gain, model and
+       conv benches; twelve signoff slots (doc/design-notes.md).
      - ``make check`` prints the run's wall time and summed CPU; ``make cpu`` tabulates each
        bench and corner.
    * - D6

@@ -42,13 +42,13 @@ estimate. `doc/datasheet.md` has the same tables with the operation and calibrat
 
 | parameter | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| SNDR after a sine calibration, −1 dBFS at 122.0 kHz (`sndr`) | ≥ 56 dB | 58.8 | 42.7 | 57.8 | open (ss) |
-| SNDR after a Gaussian-noise calibration (`sndr`) | ≥ 56 dB | 58.5 | 45.8 | 57.5 | open (ss) |
-| SNDR gain over radix 2 without the cubic term (`sndr_gain`) | ≥ 15 dB | 23.4 | 7.4 | 23.4 | open (ss) |
-| SNDR with the coefficients of 2^17 against 2^19 conversions (`settle`) | ≤ 1 dB | 0.26 | 0.19 | 0.08 | met |
-| SFDR after the sine calibration | – | 71.3 | 47.5 | 67.9 | |
-| SNDR with radix 2 and no cubic term | – | 35.4 | 35.2 | 34.4 | |
-| η1 after the sine calibration | – | 0.5357 | 0.5236 | 0.5405 | |
+| SNDR after a sine calibration, −1 dBFS at 122.0 kHz (`sndr`) | ≥ 56 dB | 59.4 | 58.9 | 58.5 | met |
+| SNDR after a Gaussian-noise calibration (`sndr`) | ≥ 56 dB | 58.8 | 58.8 | 57.9 | met |
+| SNDR gain over radix 2 without the cubic term (`sndr_gain`) | ≥ 15 dB | 24.6 | 23.5 | 24.5 | met |
+| SNDR with the coefficients of 2^17 against 2^19 conversions (`settle`) | ≤ 1 dB | 0.18 | 0.03 | 0.39 | met |
+| SFDR after the sine calibration | – | 72.6 | 72.9 | 68.6 | |
+| SNDR with radix 2 and no cubic term | – | 34.8 | 35.3 | 34.0 | |
+| η1 after the sine calibration | – | 0.5391 | 0.5368 | 0.5432 | |
 
 The SNDR record holds 4096 conversions of a coherent −1 dBFS sine (1999 cycles) taken after a
 calibration of 2^17 conversions. The model's parameters come from the MDAC sweep (stage gain per
@@ -60,39 +60,43 @@ estimates.
 
 | parameter | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| stage gain, sets A and B (`gain`) | 1.80–1.99 | 1.863, 1.863 | 1.852, 1.854 | 1.847, 1.847 | met |
-| loop phase margin (`loop`) | ≥ 60 deg | 94.5 | 102.7 | 94.6 | met |
-| CMFB phase margin (`loop`) | ≥ 45 deg | 87.3 | 92.8 | 86.6 | met |
-| start-up to ±10 mV output common mode (`startup`) | ≤ 10 us | 2.43 | 2.14 | 2.43 | met |
-| power, analog blocks and clock generator (`power`) | ≤ 100 uW (stretch 60) | 58.3 | – | – | met |
+| stage gain, sets A and B (`gain`) | 1.80–1.99 | 1.854, 1.855 | 1.862, 1.862 | 1.842, 1.842 | met |
+| loop phase margin (`loop`) | ≥ 60 deg | 94.4 | 97.5 | 94.8 | met |
+| CMFB phase margin (`loop`) | ≥ 45 deg | 86.8 | 89.7 | 86.5 | met |
+| start-up to ±10 mV output common mode (`startup`) | ≤ 10 us | 2.43 | 1.86 | 2.43 | met |
+| power, analog blocks and clock generator (`power`) | ≤ 100 uW (stretch 60) | 85.7 | – | – | met |
 | comparator offset sigma, 30 samples (`offset`, schematic) | ≤ 15 mV | 7.20 | – | – | met |
 | trip points H, H shifted, L, L shifted, means of 30 (`offset`, schematic) | ±45 mV of ±Vref/4, +3Vref/8, −Vref/8 | 125.1, 187.3, -125.5, -63.2 mV | – | – | met |
 | comparator decision, 1 mV overdrive (`decide`) | ≤ 5 ns | 1.21 | 2.03 | 0.84 | met |
-| input sampling THD, −1 dBFS at 121 kHz (`sample`) | ≤ −66 dBc | -95.1 | -72.1 | -95.0 | met |
-| output common mode over bias and amplifier mismatch, sigma of 30 (`bias_match`) | ≤ 3 mV | 2.52 | – | – | met |
-| memory of the previous residue (`memory`) | ≤ 1e-3 | 2.0e-04 | 9.9e-05 | 2.4e-04 | met |
-| memory in the vin sample (`memory`) | ≤ 2e-4 | 7.3e-09 | 2.5e-06 | 2.9e-08 | met |
-| summing-node reset τ over the gap (`memory`) | ≤ 0.2 | 0.098 | 0.254 | 0.085 | open (ss) |
-| staircase codes against the ideal codes (`conv`, tt) | ≤ 2 LSB | 2 | – | – | met |
-| staircase codes against the model's codes (`conv`) | ≤ 2 LSB | 1 | 3 | 3 | open (ss, ff) |
-| residue 1 against the model (`conv`) | ≤ 3 mV | 1.10 | 4.52 | 3.69 | open (ss, ff) |
-| residues 1–3 against the model (`conv`) | ≤ 0.5 mV | 1.10 | 4.52 | 3.69 | open |
+| input sampling THD, −1 dBFS at 121 kHz (`sample`) | ≤ −66 dBc | -91.2 | -71.8 | -94.8 | met |
+| output common mode over bias and amplifier mismatch, sigma of 30 (`bias_match`) | ≤ 3 mV | 2.50 | – | – | met |
+| memory of the previous residue (`memory`) | ≤ 1e-3 | 2.2e-04 | 2.1e-04 | 2.6e-04 | met |
+| memory in the vin sample (`memory`) | ≤ 2e-4 | 2.6e-09 | 6.4e-09 | 3.8e-08 | met |
+| summing-node reset τ over the gap (`memory`) | ≤ 0.2 | 0.100 | 0.192 | 0.086 | met |
+| staircase codes against the ideal codes (`conv`, tt) | ≤ 2 LSB | 1 | – | – | met |
+| staircase codes against the model's codes (`conv`) | ≤ 2 LSB | 1 | 1 | 2 | met |
+| residue 1 against the model (`conv`) | ≤ 3 mV | 0.22 | 1.81 | 2.70 | met |
+| residues 1–3 against the model (`conv`) | ≤ 0.5 mV | 0.25 | 1.81 | 2.70 | open (ss, ff) |
 
+The conv figures at ss are those the bench printed in the same run; signoff left the three conv
+rows unmeasured there, because the bench's output carried ngspice's stop message of a staircase
+run that it had run again at a finer step (design notes). The bench now runs that one staircase
+at the finer step from the start.
 
 ### Drawn blocks (`signoff/core.toml`, extracted)
 
 | parameter | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| OTA open-loop gain (`core_ota`) | 28–36 dB | 32.9 | 33.5 | 32.1 | met |
-| OTA input-device gm (`core_ota`) | ≥ 210 uS | 255.5 | 288.9 | 226.7 | met |
+| OTA open-loop gain (`core_ota`) | 28–36 dB | 32.1 | 32.5 | 31.5 | met |
+| OTA input-device gm (`core_ota`) | ≥ 210 uS | 355.3 | 412.4 | 304.7 | met |
 | Cs/Cf error with wiring (`core_caparray`) | ≤ 0.06 % | 0.050 | 0.046 | 0.056 | met |
 | set-to-set gain difference (`core_caparray`) | ≤ 0.08 % | 0.012 | 0.011 | 0.014 | met |
 | σ(Cs/Cf), σ(set to set), 30 mismatch samples | ≤ 0.06 %, ≤ 0.08 % | 0.052, 0.039 | – | – | met |
-| CMFB common-mode error (`core_cmfb`) | ≤ 10 mV | 0.40 | 0.81 | 0.81 | met |
+| CMFB common-mode error (`core_cmfb`) | ≤ 10 mV | 0.45 | 0.90 | 0.93 | met |
 | sampling switch sA at 0.55 V (`core_sw`) | ≤ 1 kOhm | 0.070 | 0.937 | 0.028 | met |
 | DRC, LVS | 0 errors, match | 4 of 4 | | | met |
 
-Areas of the drawn blocks: caparray 21,681 um², sw 10,423 um², ota 1,839 um², cmfb 1,341 um².
+Areas of the drawn blocks: caparray 21,681 um², sw 11,542 um², ota 1,839 um², cmfb 1,341 um².
 
 ### Calibration logic
 
@@ -107,11 +111,14 @@ The engine is 4,327 sg13g2 cells (609 flip-flops). Its η1 and η3 equal the Pyt
 for bit on the model's streams at each corner and on the transistors' decisions of the staircase
 at tt.
 
-The previous whole run of puck.toml, before the model bench and its fault were added, took 53
-minutes of wall time and 404 CPU-minutes summed over its runs on 8 cores; this run had passed 80
-minutes when these tables were written (budget 45 minutes and 360 CPU-minutes; the
-specification's 30-minute aim is open, `ci-time`). The twelve staircase runs take most of it.
-`signoff/pending` lists every open row, part and budget with its reason.
+The run of 3d49f14 spent 77 minutes on the rows and then ran the planted faults, the model
+bench's fault at its three corners one after another; `.ci/run` had run 110 minutes and was in
+that fault's last corner when this was written, against a budget of 45 minutes and 360 CPU-minutes (the specification's 30-minute aim is open,
+`ci-time`). In that run one staircase run at ss stopped at 0.5 ns and was run again at 0.25 ns;
+signoff read the stop message in the bench's output and left the three conv rows unmeasured at
+ss, so their ss figures above are the bench's own output, and the bench now runs that staircase at
+0.25 ns from the start (`signoff sim` at ss: 1 LSB, 1.81 mV). `signoff/pending` lists every open
+row, part and budget with its reason.
 
 ## Set-up and use
 
