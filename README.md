@@ -112,8 +112,8 @@ for bit on the model's streams at each corner and on the transistors' decisions 
 at tt.
 
 The run of 3d49f14 spent 77 minutes on the rows and then ran the planted faults, the model
-bench's fault at its three corners one after another; `.ci/run` had run 110 minutes and was in
-that fault's last corner when this was written, against a budget of 45 minutes and 360 CPU-minutes (the specification's 30-minute aim is open,
+bench's fault at its three corners one after another (46 minutes for the faults); `signoff run
+signoff/puck.toml` took 122 minutes and 513 CPU-minutes summed over its runs, against a budget of 45 minutes and 360 CPU-minutes (the specification's 30-minute aim is open,
 `ci-time`). In that run one staircase run at ss stopped at 0.5 ns and was run again at 0.25 ns;
 signoff read the stop message in the bench's output and left the three conv rows unmeasured at
 ss, so their ss figures above are the bench's own output, and the bench now runs that staircase at
