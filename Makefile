@@ -54,7 +54,7 @@ layout-png: layout
 
 # --- sign-off: every configuration in signoff/, whole; wall time and CPU summed over its runs ---
 # Twelve slots on the 8 cores: the gain benches hold theirs while they wait for the model bench's
-# sweep, and with eight the conv bench, the longest, started 18 minutes into the run.
+# sweep, and with eight the conv bench, the longest, started 22 minutes into the run.
 signoff:
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \

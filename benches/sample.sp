@@ -37,7 +37,7 @@ vsn sn 0 dc {vcm} sin({vcm} {-amp} {fin} 0 0 {-360 * fin * tfirst})
 rsp sp vinp 100
 rsn sn vinn 100
 
-* Copies of clkgen's output gates for tA and vA (its cg_aoi21, cg_nor3 and cg_pair)
+* Copies of clkgen's output gates for tA and vA (its cg_aoi21, cg_nor3, and cg_inv and cg_pair as drive_pair)
 .subckt drive_aoi21 a1 a2 b y vdd vss wn=0.5u wp=1.2u
 XMpa1 p1 a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XMpa2 p1 a2 vdd vdd sg13_lv_pmos w={wp} l=0.13u

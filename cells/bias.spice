@@ -31,7 +31,7 @@ XMR4 nr3 vbn vss vss sg13_lv_nmos w=18u l=1u ng=6
 XMP1 np1 vbp vdd vdd sg13_lv_pmos w=15u l=1u ng=6
 XMP2 vbp vbpc np1 vdd sg13_lv_pmos w=12u l=0.4u ng=6
 * vbpc, 1.5 uA: long PMOS diode, VSG larger than the cascode's by ~0.2 V, which is the drain-source
-* voltage left to the PMOS current sources (Vdsat 0.12 V at ss)
+* voltage left to the PMOS current sources (Vdsat 0.12 V at ss at 1 uA a finger; not measured at 1.5)
 XMR5 vbpc vcmi nr5s vss sg13_lv_nmos w=1.7u l=0.75u ng=1
 XMR5S nr5s vcmi nr5 vss sg13_lv_nmos w=1.7u l=0.75u ng=1
 XMR6 nr5 vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
