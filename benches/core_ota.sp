@@ -1,12 +1,14 @@
-puck-loop core_ota: open-loop gain and transconductance of the residue amplifier alone
+puck-loop core_ota: open-loop gain, transconductance and linear swing of the residue amplifier alone
 * The bias cell with the bench current sets every gate. The inputs sit at vcmi behind 3 kOhm, the
 * reset switch's resistance at ss; each output carries its amplification-phase load, the CMFB cell
 * with its refresh capacitors on the outputs (phi1) and 2 pF of MIM for the other set and the
 * comparators.
 * Bench-only elements: a 1 GH inductor from a behavioural source gives cmc the CMFB's
-* switched-capacitor steady state, V(cmc) = vbcm + Vcm(out) - vcm; it is open over the sweep.
+* switched-capacitor steady state, V(cmc) = vbcm + Vcm(out) - vcm; it is open over the AC sweep.
 * Prints a0_db (differential gain at 1 kHz), gm_us (one input device, from a copy whose outputs
-* are held at 0.55 V) and ota_ua (the amplifier's supply current).
+* are held at 0.55 V), ota_ua (the amplifier's supply current) and swing_v, the linear swing a
+* side: half the differential output at which the incremental gain of a DC sweep of vid falls to
+* 90 % of its peak, the smaller of the two sides (swing_pos_v, swing_neg_v).
 .include ../cells/bias.spice
 .option rshunt=1e10
 
@@ -22,7 +24,8 @@ vcms vcmx 0 dc 0.55
 rcms vcmx vcm 50
 xb ibias vbn vbp vbpc vbcm vcmi vdd 0 bias
 vip inps vcmi dc 0 ac 0.5
-vin inns vcmi dc 0 ac -0.5
+* the negative input follows the positive one, in DC and AC
+evn inns vcmi inps vcmi -1
 rip inps inp 3k
 rin inns inn 3k
 xo inp inn outp outn cmc vbn vbp vbpc vddo 0 ota
@@ -65,12 +68,35 @@ let a0m = -999
 let gmm = -1
 meas ac a0m find a0v at=1k
 meas ac gmm find gmv at=1k
+set a0val = "$&a0m"
+set gmval = "$&gmm"
+
+* sweep the differential input; the amplifier inverts
+dc vip -20m 20m 0.1m
+let vod = v(outp)-v(outn)
+let ginc = -deriv(vod)
+let gpeak = vecmax(ginc)
+let g90 = 0.9*gpeak
+let vpos = -1
+let vneg = 1
+meas dc vpos find vod when ginc=g90 rise=1
+meas dc vneg find vod when ginc=g90 fall=1
+let swpos = vpos/2
+let swneg = -vneg/2
+let swing = swpos
+if swneg lt swpos
+  let swing = swneg
+end
+
 let ok = 0
-let ok = ($opbad eq 0) and (a0m gt -999) and (gmm gt 0)
+let ok = ($opbad eq 0) and ($a0val gt -999) and ($gmval gt 0) and (vpos gt 0) and (vneg lt 0)
 if ok
-  echo "a0_db = $&a0m"
-  echo "gm_us = $&gmm"
+  echo "a0_db = $a0val"
+  echo "gm_us = $gmval"
   echo "ota_ua = $otaval"
+  echo "swing_v = $&swing"
+  echo "swing_pos_v = $&swpos"
+  echo "swing_neg_v = $&swneg"
 else
   echo "core_ota: the operating point or a measurement failed, no figures printed"
   quit 1

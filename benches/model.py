@@ -25,8 +25,6 @@ TYPED = [
      "used at every corner"),
     ("comp_noise", 0.73e-3, "comparator noise 0.73 mV rms, the largest .noise estimate (ff; "
      "0.53-0.58 mV at tt), used at every corner"),
-    ("amp_noise", 0.175e-3, "amplifier noise 0.175 mV rms a residue at the output, from the "
-     "noise budget of 1.2e-8 V^2 input-referred over all cycles; no .noise run feeds it yet"),
     ("ktc_noise", 64.4e-6, "vin sample's kT/C on 2 pF a side at 300 K, computed"),
     ("cap_match", 1.0, "cap_cmim mismatch 1 %um (kit), drawn with seed_mismatch"),
     ("cap_side", 12.86, "unit capacitor side, um"),
@@ -85,9 +83,180 @@ def lag_fit(path, params):
     return stage.fit_lag(phase, values, 2 * params["amp"], omega)
 
 
+# ---- residue noise ----
+
+# Totals the noise deck prints (V rms), each integrated from 60 Hz to the frequency in its name
+NOISE_TOTALS = ("held_total_10g", "held_total_100g", "onoise_total_10g", "onoise_total_100g")
+NOISE_RANGE = (10e-6, 5e-3)   # V rms; a total outside it was printed in another unit
+NOISE_CONVERGED = 0.01        # largest change of a total when its upper frequency is multiplied by 10
+# Generators of each output: the run from 60 Hz, and the run from 180 kHz for leakage shot noise
+NOISE_PARTS = {"held": ("noise_held.txt", "noise_held_leak.txt"),
+               "out": ("noise_out.txt", "noise_out_leak.txt")}
+LEAKAGE = ("_ibs", "_ibd", "_igs", "_igd")
+NOISE_BLOCKS = {"xo": "ota", "xc": "cmfb", "xb": "bias", "xsw": "sw", "xcap": "caparray",
+                "xcmph": "comp", "xcmpl": "comp", "xinsa": "insw", "xinsb": "insw",
+                "xdvcmi": "vcmi decoupling"}
+_PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def read_noise(text):
+    """The noise deck's totals (V rms) from its log; a missing, repeated, unparsed or implausible
+    total raises."""
+    found = {}
+    for line in text.splitlines():
+        m = _PRINTED.match(line.strip())
+        if not m or m.group(1) not in NOISE_TOTALS:
+            continue
+        key = m.group(1)
+        if key in found:
+            raise sim.SimError(f"noise deck: {key} printed twice")
+        try:
+            found[key] = float(m.group(2))
+        except ValueError:
+            raise sim.SimError(f"noise deck: {key} is not a number: {line.strip()!r}") from None
+    missing = [key for key in NOISE_TOTALS if key not in found]
+    if missing:
+        raise sim.SimError(f"noise deck: no {', '.join(missing)} in its log")
+    low, high = NOISE_RANGE
+    for key, value in found.items():
+        if not low <= value <= high:
+            raise sim.SimError(f"noise deck: {key} = {value:g} V rms lies outside {low:g} .. {high:g}")
+    return found
+
+
+def converged(rms, total, total_wide):
+    """Relative change of rms when the noise between the upper frequencies of total and
+    total_wide (one run to ten times the other's) is added; raises at 1 % or more."""
+    change = math.sqrt(rms ** 2 + total_wide ** 2 - total ** 2) / rms - 1
+    if not abs(change) < NOISE_CONVERGED:
+        raise sim.SimError(f"noise deck: the held residue's noise changes by {100 * change:.2f} % "
+                           "when its upper frequency is multiplied by 10")
+    return change
+
+
+def generators(path):
+    """(total, {generator: V rms}) of an integrated .noise run, from ngspice's 'print all' of its
+    noise2 plot. The generators must add up to the total within 1 %, and none may be negative or
+    not a number."""
+    path = Path(path)
+    if not path.is_file():
+        raise sim.SimError(f"{path}: no per-device noise")
+    entries = []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.startswith("onoise_total"):
+            continue
+        name, _, value = line.rpartition(" = ")
+        try:
+            entries.append((name.strip(), float(value)))
+        except ValueError:
+            raise sim.SimError(f"{path.name}:{n}: unparsed line {line[:60]!r}") from None
+    totals = [v for name, v in entries if name == "onoise_total"]
+    if len(totals) != 1 or len(entries) < 2:
+        raise sim.SimError(f"{path.name}: not one onoise_total with its generators")
+    total = totals[0]
+
+    # Keep the generators only: a device's entry is named as the stem of its generators' and,
+    # for the OSDI transistors, is no sum of theirs. A generator listed twice is kept twice.
+    names = {name for name, _ in entries}
+    stems = {name[:i] for name in names for i, c in enumerate(name) if c == "_"}
+    found = {}
+    for name, v in entries:
+        if name == "onoise_total" or name in stems:
+            continue
+        if not v >= 0:
+            raise sim.SimError(f"{path.name}: {name} = {v}")
+        key = name[len("onoise_total_"):]
+        while key in found:
+            key += "'"
+        found[key] = v
+    if not total > 0 or abs(sum(v * v for v in found.values()) / total ** 2 - 1) > 0.01:
+        raise sim.SimError(f"{path.name}: the generators do not add up to onoise_total = {total}")
+    return total, found
+
+
+def is_leakage(generator):
+    return generator.rstrip("'").endswith(LEAKAGE)
+
+
+def block_of(generator):
+    words = generator.split(".")
+    return NOISE_BLOCKS.get(words[1], words[1]) if len(words) > 2 else "bench sources"
+
+
+def residue_noise(full_path, leak_path):
+    """(V rms, {block: share of the variance}) of one output: every generator from the run that
+    starts at 60 Hz, except leakage shot noise, taken from the run that starts at 180 kHz. The
+    leakage's share is listed under 'leakage' as well as under its blocks."""
+    _, full = generators(full_path)
+    _, leak = generators(leak_path)
+    if set(full) != set(leak):
+        raise sim.SimError(f"{Path(leak_path).name} lists other generators than {Path(full_path).name}")
+    variance = {g: (leak[g] if is_leakage(g) else full[g]) ** 2 for g in full}
+    total = sum(variance.values())
+    if not total > 0:
+        raise sim.SimError(f"{Path(full_path).name}: no noise")
+    shares = {"leakage": sum(v for g, v in variance.items() if is_leakage(g)) / total}
+    for g, v in variance.items():
+        block = block_of(g)
+        shares[block] = shares.get(block, 0.0) + v / total
+    return math.sqrt(total), shares
+
+
+def run_noise(folder="noise", stop=None):
+    """The noise deck at the corner; returns its printed totals and, for the held residue and the
+    outputs, (V rms, block shares) with the leakage band applied."""
+    (Path(sim.env("SIGNOFF_DIR")) / folder).mkdir(exist_ok=True)
+    deck = sim.write_deck("noise.sp", f"{folder}/noise.sp")
+    totals = read_noise(sim.run(deck, stop=stop))
+    noise = {key: residue_noise(deck.parent / full, deck.parent / leak)
+             for key, (full, leak) in NOISE_PARTS.items()}
+    totals["held_change"] = converged(noise["held"][0], totals["held_total_10g"],
+                                      totals["held_total_100g"])
+    return totals, noise
+
+
+def noise_row(noise):
+    held = noise["held"][0]
+    return ("amp_noise", held,
+            f"residue noise {held * 1e3:.4f} mV rms as set B holds it, amplifier and switches "
+            f"(benches/noise.sp, .noise estimate at this corner, 60 Hz to 10 GHz, leakage shot "
+            f"noise from 180 kHz)")
+
+
+def report_noise(totals, noise):
+    say(f"noise from 60 Hz: held residue {totals['held_total_10g'] * 1e6:.2f} uV rms to 10 GHz, "
+        f"{totals['held_total_100g'] * 1e6:.2f} to 100 GHz; outputs "
+        f"{totals['onoise_total_10g'] * 1e6:.2f} uV rms to 10 GHz, "
+        f"{totals['onoise_total_100g'] * 1e6:.2f} to 100 GHz")
+    for key, label in (("held", "held residue"), ("out", "outputs")):
+        rms, shares = noise[key]
+        say(f"noise of the {label} with leakage from 180 kHz: {rms * 1e6:.2f} uV rms; shares: "
+            + ", ".join(f"{block} {share:.3f}"
+                        for block, share in sorted(shares.items(), key=lambda kv: -kv[1])))
+
+
+def noise_main():
+    """The noise deck alone at the corner, its figures printed."""
+    def main():
+        totals, noise = run_noise()
+        report_noise(totals, noise)
+        held, shares = noise["held"]
+        print(f"amp_noise_uv = {held * 1e6:.3f}")
+        print(f"output_noise_uv = {noise['out'][0] * 1e6:.3f}")
+        print(f"held_noise_change = {totals['held_change']:.5f}")
+        print(f"held_noise_raw_uv = {totals['held_total_10g'] * 1e6:.3f}")
+        print(f"held_noise_raw_100g_uv = {totals['held_total_100g'] * 1e6:.3f}")
+        print(f"output_noise_raw_uv = {totals['onoise_total_10g'] * 1e6:.3f}")
+        print(f"output_noise_raw_100g_uv = {totals['onoise_total_100g'] * 1e6:.3f}")
+        for block in ("ota", "cmfb", "bias", "sw", "leakage"):
+            print(f"noise_share_{block} = {shares.get(block, 0.0):.4f}")
+        return 0
+    sim.bench_main("noise", main)
+
+
 # ---- parameter file ----
 
-def parameters(fits, lag):
+def parameters(fits, lag, noise):
     """(key, value, source) of every parameter of model/puck_adc.sv."""
     a, b = fits["A"], fits["B"]
     sweep_note = (f"MDAC sweep at this corner, joint fit of {a['points']} amplifications "
@@ -110,6 +279,7 @@ def parameters(fits, lag):
         ("lag0", lag["lag0"], f"sampling lag, s: {lag_note}"),
         ("lag1", lag["lag1"], "sampling lag, s/V: sampling bench"),
         ("lag2", lag["lag2"], "sampling lag, s/V^2: sampling bench"),
+        noise_row(noise),
     ]
     return rows + TYPED
 
@@ -124,10 +294,11 @@ def write_parameters(path, corner, rows):
 
 
 def block_runs():
-    """Sweep and sampling bench side by side; returns the parameter rows and the sweep's fit."""
-    (rows, fits), lag = sim.run_together([
+    """Sweep beside the sampling bench and the noise deck, which run one after the other so that
+    two runs share the cores; returns the parameter rows and the sweep's fit."""
+    (rows, fits), (lag, (totals, noise)) = sim.run_together([
         lambda stop: sweep.run_sweep(sweep.GROUPS, "sweep", stop),
-        lambda stop: run_sample("sample", stop)])
+        lambda stop: (run_sample("sample", stop), run_noise("noise", stop))])
     for s in ("A", "B"):
         f = fits[s]
         say(f"set {s}: beta1 {f['beta1']:.6f} c {f['c'] * 1e3:+.4f} mV, middle-level offset "
@@ -138,9 +309,10 @@ def block_runs():
         f"{f['left_out']} points beyond the linear swing")
     say(f"lag {lag['lag0'] * 1e12:.2f} ps {lag['lag1'] * 1e12:+.2f} ps/V {lag['lag2'] * 1e12:+.2f} "
         f"ps/V^2, sample gain {lag['gain']:.6f}, fit {lag['rms'] * 1e6:.2f} uV rms")
+    report_noise(totals, noise)
     for r in rows:
         say("sweep point " + " ".join(str(v) if isinstance(v, str) else f"{v:.6g}" for v in r))
-    return parameters(fits, lag), fits
+    return parameters(fits, lag, noise), fits
 
 
 # ---- model runs ----

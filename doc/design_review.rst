@@ -76,9 +76,10 @@ Review of the plan
        amplifier at 1 uA a finger: the doubled phase differed by a gain of +0.90 % (set A) and
        +1.58 % (set B) and 1.9 mV rms besides, and the nominal phase fitted memory and cycle-1
        terms. With 1.5 uA a finger the nominal ss sweep (``gain``, whole run) fits 0.153 mV rms with
-       residue memory 2.1e-5, vin memory 1.0e-3 and a cycle-1 gain of −4.5e-4; the doubled period
-       is not rerun (``signoff/pending``: gain-doubled-phase). Three attempts are in the design
-       notes.
+       residue memory 2.1e-5, vin memory 1.0e-3 and a cycle-1 gain of −4.5e-4, and the doubled
+       period (``make gain-doubled`` on the present cells, extracted core) differs by a gain of
+       −0.019 % (A) and −0.012 % (B) and leaves 0.19 / 0.07 mV rms, within the nominal fit.
+       Three attempts are in the design notes.
    * - R9
      - The DAC decode read latches that still held the previous decision.
      - high
@@ -176,6 +177,9 @@ Review of the first cut
      - The sweep covers k = 0 over ±0.2325 V and k = ±1 out to ±0.25 V and fits only points
        inside ±0.245 V a side (none left out at tt, ss or ff). ``gain`` prints the fit residual:
        0.089, 0.153 and 0.239 mV rms at tt, ss, ff against 0.2 mV (whole run; open at ff, ``sweep-fit``).
+       ``core_ota`` prints the amplifier's linear swing (incremental gain within 90 % of its peak,
+       extracted): ±0.212, ±0.209 and ±0.195 V a side at tt, ss, ff, short of ±0.26 V
+       (``signoff/pending``: ota-swing); the cubic takes up the compression inside the sweep.
    * - D5
      - Long transients stopped with 'timestep too small' and CI nearly filled its time.
      - high

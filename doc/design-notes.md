@@ -44,6 +44,13 @@ name the run that made them; all are schematic simulations unless said otherwise
   0.6–0.7 V in the architecture's first cut. Reason: vcmi is an input-device replica on a resistor,
   vcmi = VGS1 + 0.15 V, so the tail keeps its 0.15 V at every corner. A fixed 0.65 V would squeeze
   the pair at ss and kill the swing at ff. The common-mode charge balance does not depend on vcmi.
+- **The linear swing is short of ±0.26 V a side.** `core_ota` sweeps the differential input in DC
+  (extracted ota, output common mode held at 0.55 V) and reads where the incremental gain falls to
+  90 % of its peak: ±0.212, ±0.209 and ±0.195 V a side at tt, ss and ff, with the outputs then at
+  0.34–0.36 V and 0.75–0.76 V. Which devices leave saturation first was not read from the sweep.
+  No fix in this cut. The MDAC sweep reaches 0.467 V differential at ss and its
+  cubic fit leaves 0.153 mV rms, so the compression inside that range goes into beta3. At ff the
+  same range leaves 0.239 mV rms (`sweep-fit`). The item stays open as `ota-swing`.
 
 ## Comparator (comp)
 
@@ -466,12 +473,44 @@ name the run that made them; all are schematic simulations unless said otherwise
      design now. Its cost is power (85.2 uW at tt against 58.3 uW) and vcmi, which rises with the
      input devices' VGS to 0.52 / 0.62 / 0.43 V at tt / ss / ff (operating point of the bias
      cell; sample.sp sets these levels).
+- **The doubled period on the present cells.** `make gain-doubled` on the design of attempt 3
+  (extracted core, ss) gives each set a gain factor of 0.99981 (A) and 0.99988 (B) against the
+  nominal sweep and leaves 0.19 / 0.07 mV rms, inside the nominal fit's own 0.18 / 0.11 mV. The
+  nominal fit holds residue memory 2.1e-5, vin memory 1.0e-3 and a cycle-1 gain of −4.5e-4. The
+  ss phase now settles to within the fit.
 - **The comparators' valid timing does not explain the sweep against the conversions.** At ss the
   staircase residues of the clean-clone run depart from its sweep's fit by −2.7 mV per unit of k
   (least squares over cycles 3–12 of the eight levels). The sweep drove the DAC's valid from a
   source 3.5 ns after the edge, where the converter's comparators decide after the strobe. The same
   sweep with valid from its own comparators gave eps 0.002444 against 0.002454, which explains
   none of it.
+
+## Residue noise (benches/noise.sp)
+
+The noise deck holds the MDAC in the amplification phase with every gate at DC: set A amplifies with
+k = 0, set B tracks the output, both comparators track the bus and the CMFB sits in phi2. The
+difference that set B holds (a noiseless probe on its plates) is integrated from 60 Hz to 10 GHz
+and is the model's `amp_noise`: 116.0 uV rms at tt, 140.4 at ss and 134.3 at ff (a .noise
+estimate, the deck alone through `signoff sim`, extracted core). Referred to the input over the 13
+residues this is 5.0e-9 to 7.3e-9 V², inside the 1.2e-8 V² budget. The amplifier gives 74 % of the
+variance at tt and 80 % at ff, mostly its PMOS current sources. At ss the switches give 63 %, and
+the aA gate alone 37 % (one 4u/8u gate near threshold at vcmi = 0.62 V). The budget holds, so aA
+is not changed.
+
+- **The operating point failed with signoff's rshunt of 1e12.** Source stepping and the transient
+  fallback both failed. Fix: the deck sets `rshunt=1e11`, whose conductance is 1/75 of the summing
+  nodes' admittance at 60 Hz.
+- **The first .noise after a good .op failed at ss.** The analysis solves the operating point again
+  from the state the last one left. Fix: `reset` before each analysis.
+- **Leakage read as noise.** Integrated from 10 Hz the held residue read 973 uV rms at ff, 90 % of
+  it the switches' junction and gate leakage shot noise, whose 1/f² density .noise integrates as if
+  the summing node were never reset. The reset in every gap leaves it about 280 ns, whose variance
+  equals the 1/f² integral from 1/(2π²T) = 180 kHz. Fix: each run is repeated from 180 kHz and the
+  leakage generators are taken from it (0.4 % of the variance at ff).
+- **The upper limit mattered.** To 1 GHz the held residue was 1.7 % short of its 10 GHz value at tt.
+  It is integrated to 10 GHz, with a 100 GHz run as the check (+0.06 to +0.58 %).
+- **ngspice's per-device entries of the OSDI transistors are not the sums of their generators.**
+  The shares are summed from the generators, whose squares must add to the total within 1 %.
 
 ## Model and logic testbench
 
