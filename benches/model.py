@@ -23,8 +23,6 @@ TYPED = [
     ("offset_l", -0.5e-3, "comparator L's mean offset (offset bench, tt, mean of 30 samples)"),
     ("offset_sigma", 7.2e-3, "offset sigma 7.2 mV (offset bench, tt, 30 samples, schematic), "
      "used at every corner"),
-    ("comp_noise", 0.73e-3, "comparator noise 0.73 mV rms, the largest .noise estimate (ff; "
-     "0.53-0.58 mV at tt), used at every corner"),
     ("ktc_noise", 64.4e-6, "vin sample's kT/C on 2 pF a side at 300 K, computed"),
     ("cap_match", 1.0, "cap_cmim mismatch 1 %um (kit), drawn with seed_mismatch"),
     ("cap_side", 12.86, "unit capacitor side, um"),
@@ -99,37 +97,42 @@ NOISE_BLOCKS = {"xo": "ota", "xc": "cmfb", "xb": "bias", "xsw": "sw", "xcap": "c
 _PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
-def read_noise(text):
-    """The noise deck's totals (V rms) from its log; a missing, repeated, unparsed or implausible
-    total raises."""
+def read_totals(text, keys, plausible, deck):
+    """The totals named in keys (V rms) from a deck's log; a missing, repeated, unparsed or
+    implausible total raises."""
     found = {}
     for line in text.splitlines():
         m = _PRINTED.match(line.strip())
-        if not m or m.group(1) not in NOISE_TOTALS:
+        if not m or m.group(1) not in keys:
             continue
         key = m.group(1)
         if key in found:
-            raise sim.SimError(f"noise deck: {key} printed twice")
+            raise sim.SimError(f"{deck}: {key} printed twice")
         try:
             found[key] = float(m.group(2))
         except ValueError:
-            raise sim.SimError(f"noise deck: {key} is not a number: {line.strip()!r}") from None
-    missing = [key for key in NOISE_TOTALS if key not in found]
+            raise sim.SimError(f"{deck}: {key} is not a number: {line.strip()!r}") from None
+    missing = [key for key in keys if key not in found]
     if missing:
-        raise sim.SimError(f"noise deck: no {', '.join(missing)} in its log")
-    low, high = NOISE_RANGE
+        raise sim.SimError(f"{deck}: no {', '.join(missing)} in its log")
+    low, high = plausible
     for key, value in found.items():
         if not low <= value <= high:
-            raise sim.SimError(f"noise deck: {key} = {value:g} V rms lies outside {low:g} .. {high:g}")
+            raise sim.SimError(f"{deck}: {key} = {value:g} V rms lies outside {low:g} .. {high:g}")
     return found
 
 
-def converged(rms, total, total_wide):
+def read_noise(text):
+    """The noise deck's totals (V rms) from its log."""
+    return read_totals(text, NOISE_TOTALS, NOISE_RANGE, "noise deck")
+
+
+def converged(rms, total, total_wide, deck="noise deck", what="the held residue's noise"):
     """Relative change of rms when the noise between the upper frequencies of total and
     total_wide (one run to ten times the other's) is added; raises at 1 % or more."""
     change = math.sqrt(rms ** 2 + total_wide ** 2 - total ** 2) / rms - 1
     if not abs(change) < NOISE_CONVERGED:
-        raise sim.SimError(f"noise deck: the held residue's noise changes by {100 * change:.2f} % "
+        raise sim.SimError(f"{deck}: {what} changes by {100 * change:.2f} % "
                            "when its upper frequency is multiplied by 10")
     return change
 
@@ -254,9 +257,64 @@ def noise_main():
     sim.bench_main("noise", main)
 
 
+# ---- comparator noise ----
+
+# Figures of the comparator noise deck (V rms, input-referred): the sampled part integrated to
+# 100 GHz and to 1 THz, the latch part, and the root-sum-square that feeds the model
+COMP_TOTALS = ("comp_ktc_v", "comp_ktc_1t_v", "comp_latch_v", "comp_noise_v")
+COMP_RANGE = (50e-6, 5e-3)
+COMP_DECK = "comparator noise deck"
+
+
+def read_comp_noise(text):
+    """The comparator noise deck's figures (V rms) from its log. The total must be the
+    root-sum-square of its parts, and the sampled part must not move when its band is widened."""
+    found = read_totals(text, COMP_TOTALS, COMP_RANGE, COMP_DECK)
+    parts = math.hypot(found["comp_ktc_v"], found["comp_latch_v"])
+    if abs(found["comp_noise_v"] / parts - 1) > 1e-3:
+        raise sim.SimError(f"{COMP_DECK}: comp_noise_v = {found['comp_noise_v']:g} is not the "
+                           f"root-sum-square of its parts ({parts:g})")
+    found["ktc_change"] = converged(found["comp_ktc_v"], found["comp_ktc_v"],
+                                    found["comp_ktc_1t_v"], COMP_DECK, "the sampled noise")
+    return found
+
+
+def run_comp_noise(folder="comp_noise", stop=None):
+    """The comparator noise deck at the corner; returns its figures."""
+    (Path(sim.env("SIGNOFF_DIR")) / folder).mkdir(exist_ok=True)
+    deck = sim.write_deck("comp_noise.sp", f"{folder}/comp_noise.sp")
+    return read_comp_noise(sim.run(deck, stop=stop))
+
+
+def comp_noise_row(comp):
+    total = comp["comp_noise_v"]
+    return ("comp_noise", total,
+            f"comparator noise {total * 1e3:.4f} mV rms input-referred, sampled "
+            f"{comp['comp_ktc_v'] * 1e3:.4f} and latch {comp['comp_latch_v'] * 1e3:.4f} mV rms "
+            f"(benches/comp_noise.sp, .noise estimate at this corner)")
+
+
+def report_comp_noise(comp):
+    say(f"comparator noise {comp['comp_noise_v'] * 1e6:.1f} uV rms: sampled "
+        f"{comp['comp_ktc_v'] * 1e6:.1f} uV rms to 100 GHz ({comp['comp_ktc_1t_v'] * 1e6:.1f} to "
+        f"1 THz), latch {comp['comp_latch_v'] * 1e6:.1f} uV rms")
+
+
+def comp_noise_main():
+    """The comparator noise deck alone at the corner, its figures printed."""
+    def main():
+        comp = run_comp_noise()
+        report_comp_noise(comp)
+        for key in ("comp_ktc_v", "comp_latch_v", "comp_noise_v"):
+            print(f"{key[:-2]}_uv = {comp[key] * 1e6:.3f}")
+        print(f"comp_ktc_change = {comp['ktc_change']:.5f}")
+        return 0
+    sim.bench_main("comp_noise", main)
+
+
 # ---- parameter file ----
 
-def parameters(fits, lag, noise):
+def parameters(fits, lag, noise, comp):
     """(key, value, source) of every parameter of model/puck_adc.sv."""
     a, b = fits["A"], fits["B"]
     sweep_note = (f"MDAC sweep at this corner, joint fit of {a['points']} amplifications "
@@ -280,6 +338,7 @@ def parameters(fits, lag, noise):
         ("lag1", lag["lag1"], "sampling lag, s/V: sampling bench"),
         ("lag2", lag["lag2"], "sampling lag, s/V^2: sampling bench"),
         noise_row(noise),
+        comp_noise_row(comp),
     ]
     return rows + TYPED
 
@@ -294,11 +353,12 @@ def write_parameters(path, corner, rows):
 
 
 def block_runs():
-    """Sweep beside the sampling bench and the noise deck, which run one after the other so that
-    two runs share the cores; returns the parameter rows and the sweep's fit."""
-    (rows, fits), (lag, (totals, noise)) = sim.run_together([
+    """Sweep beside the sampling bench and the two noise decks, which run one after the other so
+    that two runs share the cores; returns the parameter rows and the sweep's fit."""
+    (rows, fits), (lag, (totals, noise), comp) = sim.run_together([
         lambda stop: sweep.run_sweep(sweep.GROUPS, "sweep", stop),
-        lambda stop: (run_sample("sample", stop), run_noise("noise", stop))])
+        lambda stop: (run_sample("sample", stop), run_noise("noise", stop),
+                      run_comp_noise("comp_noise", stop))])
     for s in ("A", "B"):
         f = fits[s]
         say(f"set {s}: beta1 {f['beta1']:.6f} c {f['c'] * 1e3:+.4f} mV, middle-level offset "
@@ -310,9 +370,10 @@ def block_runs():
     say(f"lag {lag['lag0'] * 1e12:.2f} ps {lag['lag1'] * 1e12:+.2f} ps/V {lag['lag2'] * 1e12:+.2f} "
         f"ps/V^2, sample gain {lag['gain']:.6f}, fit {lag['rms'] * 1e6:.2f} uV rms")
     report_noise(totals, noise)
+    report_comp_noise(comp)
     for r in rows:
         say("sweep point " + " ".join(str(v) if isinstance(v, str) else f"{v:.6g}" for v in r))
-    return parameters(fits, lag, noise), fits
+    return parameters(fits, lag, noise, comp), fits
 
 
 # ---- model runs ----

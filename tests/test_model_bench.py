@@ -147,7 +147,8 @@ def test_parameter_file_holds_every_key_of_the_model(tmp_path):
                cycle1_offset=2e-4, points=35, rms_all=1e-4, rms=1e-4, left_out=0)
     lag = dict(lag0=1.6e-9, lag1=1e-11, lag2=-1e-10, rms=1e-5, gain=1.0, offset=0.0)
     rows = model.parameters({"A": fit, "B": dict(fit, beta1=1.87)}, lag,
-                            {"held": (1.2e-4, {}), "out": (1.5e-4, {})})
+                            {"held": (1.2e-4, {}), "out": (1.5e-4, {})},
+                            {"comp_noise_v": 5.5e-4, "comp_ktc_v": 4.5e-4, "comp_latch_v": 3.2e-4})
     path = model.write_parameters(tmp_path / "p.txt", "tt", rows)
     want = {line.split()[0] for line in (CASES / "model_tt.txt").read_text().splitlines()
             if line.strip() and not line.startswith("#")}

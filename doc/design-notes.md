@@ -71,10 +71,30 @@ name the run that made them; all are schematic simulations unless said otherwise
 - **Offset sigma was 12.5 mV** (30 samples, tt). Cause: a threshold step on the cross-coupled NMOS
   moved the trip point about 1:1, as much as the input pair. Fix: larger latch NMOS (4u/0.2u) and
   input pair (8u/0.3u), which gave 9.2 mV; the integration capacitors then gave 7.2 mV.
-- **Noise is over its budget** (a .noise estimate, not a row): 0.53–0.58 mV rms at tt and up to
-  0.73 mV at ff, against 0.4 mV. kT/C of the 100 fF input capacitor (0.45 mV at tt, with the gate
-  node at about 150 fF, attenuation 0.66) alone exceeds it. Meeting 0.4 mV needs about 200 fF a
-  side, which doubles the comparators' load on the amplifier; left open in signoff/pending.
+- **Noise is over its budget** (a .noise estimate, not a row). The comparator noise deck
+  (benches/comp_noise.sp, one comparator from plain sources) gives 0.55 mV rms at tt, 0.45 mV at ss
+  and 0.68 mV at ff against 0.4 mV (deck alone through `signoff sim`, schematic comparator). It adds
+  two parts as variances. The sampled part is the gate charge kept when the reset opens, integrated
+  from 60 Hz to 100 GHz in the tracking state and divided by Cin (0.45, 0.39, 0.53 mV); the gate
+  attenuation Cin/Ctot (0.66 at every corner) comes from two decisions in a transient. The latch
+  part is the input pair's density at the strobe over the integration window (121, 247, 75 ps)
+  referred to the input (0.32, 0.24, 0.43 mV). The model takes the total at each corner. Meeting
+  0.4 mV needs about twice the input capacitance, which doubles the comparators' load on the
+  amplifier, so it is left open in signoff/pending.
+- **The sampled part reads above kT/C.** The equipartition value 2kT·Ctot/Cin² is 0.35 mV at tt,
+  and the deck gives 0.45 mV. The gate reset PMOS carries 74 % of that variance (the input
+  transmission gates 21 %), and the kit's lv PMOS gives 1.85 times the variance of kT/C at Vds = 0
+  (a 1u/0.13u switch on 100 fF at tt: 0.277 mV against 0.204 mV; the NMOS gives 0.201 mV). The
+  sampled part is therefore pessimistic by about 0.08 mV at tt. The deck keeps the .noise figure.
+- **The attenuation was half its value at ss.** With 5 ns of tracking for the second decision the
+  input plates had not followed a 40 mV step, because the input transmission gates at 0.55 V are
+  slow at ss (A read 0.33). Fix: the second decision tracks for 49 ns (A = 0.667 at ss).
+- **`reset` discarded `alter`.** reset reloads the deck, so the attenuation set before it was lost
+  and the first figures used A = 1 (0.35 mV instead of 0.45 mV at tt). Fix: the alter follows each
+  reset.
+- **The sampled part does not settle above 1 THz.** From 1 to 10 THz it rose another 2.2 % at tt,
+  from the induced gate noise of the plate switches, which grows with f² past the models' range.
+  It is integrated to 100 GHz, with a 1 THz run as the check (+0.53 to +0.69 %, limit 1 %).
 
 ## Clock generator (clkgen) and sequencer (puck_seq)
 
