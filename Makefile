@@ -4,7 +4,7 @@
 #   make seq      re-synthesises the sequencer and rewrites cells/puck_seq.spice (generated)
 #   make corners  runs every bench at tt, ss and ff one by one (long; results in build/)
 #   make layout   draws the core from layout/*.tcl into build/layout/ (layout-png: doc/ pictures)
-#   make crossings, make gain-doubled   design-review runs outside CI (doc/crossings.md, R8)
+#   make crossings, make gain-doubled, make beta   design-review runs outside CI (doc/crossings.md, R8)
 #   make plots    the datasheet's plots from the last signoff run (needs matplotlib)
 
 SHELL   := /bin/bash
@@ -15,7 +15,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all check test seq seq-check seq-tb layout layout-png conv-stream signoff cpu pending corners crossings gain-doubled plots clean
+.PHONY: all check test seq seq-check seq-tb layout layout-png conv-stream signoff cpu pending corners crossings gain-doubled beta plots clean
 
 all: layout
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
@@ -75,6 +75,10 @@ crossings: layout
 # --- the MDAC sweep at ss with the clock period doubled (design review R8), outside CI ---
 gain-doubled: layout
 	$(SIGNOFF) sim benches/gain_doubled.toml gain --corner ss
+
+# --- the amplification phase's feedback factor at tt, ss and ff, outside CI ---
+beta: layout
+	@for c in tt ss ff; do $(SIGNOFF) sim benches/beta.toml beta --corner $$c || exit 1; done
 
 # --- the datasheet's plots from the last signoff run (generated, committed) ---
 plots:

@@ -53,8 +53,9 @@ estimate. `doc/datasheet.md` has the same tables with the operation and calibrat
 The SNDR record holds 4096 conversions of a coherent −1 dBFS sine (1999 cycles) taken after a
 calibration of 2^17 conversions. The model's parameters come from the MDAC sweep (stage gain per
 set, cubic, DAC error, offsets, memory, cycle-1 term) and the sampling deck (signal-dependent lag)
-at the corner; comparator offsets and noise are typed in from the offset bench and .noise
-estimates.
+at the corner, and the residue and comparator noise from .noise estimates at the corner
+(`benches/noise.sp`, `benches/comp_noise.sp`); comparator offsets are typed in from the offset
+bench.
 
 ### Converter and blocks (transistors)
 
@@ -140,6 +141,7 @@ and runs `make check`. Other targets:
 | `make cpu` | tabulates ngspice's analysis time (elapsed) of each bench and corner of the last `signoff run` |
 | `make crossings` | runs each block's shortest bench at the four crossings, outside CI (`doc/crossings.md`) |
 | `make gain-doubled` | the MDAC sweep at ss with the nominal and a doubled clock period (design review R8), outside CI |
+| `make beta` | the amplification phase's feedback factor Cf / Ctot at tt, ss and ff (extracted core), outside CI |
 | `make plots` | redraws the datasheet's plots in `doc/` from the last `signoff run` (needs matplotlib; generated, committed) |
 
 The project needs the sign-off command **`signoff`** (installed on this kind of machine; `signoff

@@ -30,8 +30,8 @@ the same bench and crossing):
 python3 -m benches.crossings --merge build/crossings/crossings.json build/rerun/crossings.json
 ```
 
-The whole set took 110 CPU-minutes (56 minutes on two cores of a shared machine). The four `gain`
-runs take half of it.
+The whole set took 119 minutes of run time summed over its runs, one thread each (66 minutes on
+two cores of a shared machine). The four `gain` runs take half of it.
 
 ## Benches
 
@@ -61,50 +61,45 @@ gap is printed by `memory` (26 CPU-minutes a corner), which was not run at the c
 
 ## Netlists
 
-The crossings ran on 2026-12-21 from commit 58aa20d, with changes in the working tree. Of the
-files that reach a netlist, only `cells/bias.spice` differed from the commit (six unit fingers on
-the vbp branch, 10 uA in all). Every run except the first two `gain` runs used it. Those two
-(ss_hv and ff_lv, on the committed bias) were run again on the same netlists as the rest, and the
-table holds the reruns. The `gain` command also ran from working copies of `benches/gain.py` and
-`benches/sweep.py`, which changed between its runs without changing the netlist it simulates
-(at the reruns' start: gain.py 10428e380db6, sweep.py dd275db87d5d). The md5 of the inputs as
-they were run:
+The crossings ran on 2026-12-21 from commit a9bb405 with a clean working tree (no tracked file
+changed before or during the run). The md5 of the inputs as they were run:
 
 | file | md5 |
 |---|---|
-| `cells/bias.spice` | c2e45bf74e51c4a9dfc219a7c484dc33 |
+| `cells/bias.spice` | d78f477dce039b4dc0cd892b19062891 |
 | `cells/caparray.spice` | 4b027138da5dac05fc6616466d51c186 |
-| `cells/clkgen.spice` | 578e57dc7261328c557d43ba863659b4 |
+| `cells/clkgen.spice` | 7caf3a945d5692632f82988999cabe4e |
 | `cells/cmfb.spice` | ad857dcc5818b269304582e616a2bbbb |
 | `cells/comp.spice` | f874da8d973539080c6aa18dfcf37cd7 |
 | `cells/insw.spice` | 8cd7397ef38ca157c96007ccbf3e2a98 |
-| `cells/ota.spice` | 066d783409a49c5047df76f9f48089fa |
+| `cells/ota.spice` | 8b90059c2116eb48df39e5e91f214370 |
 | `cells/puck_core.spice` | 1f0d93715680ba803692b9bb122b095e |
 | `cells/puck_mdac.spice` | 155c9b9ef8e9549a57f92d207c1a0649 |
 | `cells/puck_seq.spice` | c78e4b297fb6e10c0e146566fe5f090e |
-| `cells/sw.spice` | b6993eea30080426f6fcebe87ef8f6a1 |
+| `cells/sw.spice` | d24901d8c4a7a65b789d9e9380e74d72 |
 | `layout/caparray.tcl` | 7880a91fc0083c85b87a02ecd387cc3a |
 | `layout/cmfb.tcl` | 4971856b25ba08bc67a2ae37de170a82 |
 | `layout/ota.tcl` | 9b1af756f10ae8e6c80b6e25ac0e8c56 |
 | `layout/paint.tcl` | 41345b5c83effc78b9b525b0617e8ee7 |
-| `layout/sw.tcl` | abfe12cf7efcd09a7e2e4b112c56e02b |
+| `layout/sw.tcl` | 35565d61cb9b2d328f49d1b329793b01 |
+| `benches/bias_match.sp` | 1b2cd40dd561bc759a0e4942273de2e8 |
 | `benches/core_caparray.sp` | 94ea7307b42ebbd01dc5f93aec937830 |
 | `benches/core_cmfb.sp` | fa8fbf9746d5b0e02c50e64c2916042e |
 | `benches/core_ota.sp` | 5dc76c250a5287f826581fff4fe3cd84 |
 | `benches/core_sw.sp` | d24997f23e41d638a57751cff60bcbe9 |
 | `benches/decide.sp` | fab8a62a2e7793fe3ce0126845c84f2b |
-| `benches/loop.sp` | 4164c85fb9f940332a25fc8b6ffd4107 |
-| `benches/mdac_sweep.sp` | e6c37dca54cbc5d84cd6d285585d7b72 |
+| `benches/loop.sp` | b6e378456adfaf2bb110823c3ebc8368 |
+| `benches/mdac_sweep.sp` | 253b83af42c260c4f1d1cc0747352420 |
 | `benches/memory.sp` | b5ae98539c7a12a6566def9ff00c12d3 |
 | `benches/offset.sp` | 27786604c313f2611e852a9de4c88078 |
 | `benches/power.sp` | 416b20730982f51730e9c2ab2ebb5b64 |
-| `benches/sample.sp` | e45248c719e4219fa6d65f9d5fdb0733 |
-| `benches/staircase.sp` | 2a961b2eb33527dc814a054a1de9600a |
-| `benches/startup.sp` | 565f2704344f7c8fd8cc89b6d994088e |
-| `build/layout/caparray.gds` | 5ddfbc521e100f0525ce6d96cb74b4e4 |
-| `build/layout/cmfb.gds` | 2baf3f13707d99c1ad6c0514273ee7df |
-| `build/layout/ota.gds` | 328ff118ebf985ed1840eda4d6e2339a |
-| `build/layout/sw.gds` | 1f37b2a8669c78abf6acd9fc6633e772 |
+| `benches/sample.sp` | 69695240b858130815d825a2abffab5f |
+| `benches/staircase.sp` | 4cc6f8ce2b759077ad2e59e4e4cfd091 |
+| `benches/startup.sp` | 9aa2c151b4ff3693cb2e64f4aaa83788 |
+| `build/layout/caparray.gds` | b332927691e8a958120b492bac4500ca |
+| `build/layout/cmfb.gds` | 73f80fd5d24a9d11530687316b13450b |
+| `build/layout/ota.gds` | 19bc5dd2bc6e36a1034e35c4e948055a |
+| `build/layout/sw.gds` | 6a89c26f097adf7e53354ce8f72a08a3 |
 
 ## Results
 
@@ -112,18 +107,18 @@ Every figure is from transistors: the drawn blocks extracted, the others schemat
 bench prints a figure more than once (`gain` prints the stage gain of each capacitor set), the
 range is shown and both ends are judged.
 
-| block | row (figure) | limit | ss_hv | ff_lv | tt_wcs | tt_bcs | status |
+| block | row | limit | ss_hv | ff_lv | tt_wcs | tt_bcs | status |
 |---|---|---|---|---|---|---|---|
-| MDAC (ota, cmfb, sw, caparray, insw, bias, clkgen, comp) | stage_gain (gain.stage_gain) | 1.8 to 1.99 | 1.887 to 1.887 | 1.862 to 1.863 | 1.875 to 1.876 | 1.876 to 1.877 | met |
-| bias start-up and output common mode | startup (startup.settle_us) | <= 10 us | none | 2.429 | none | 2.429 | missed at ss_hv, tt_wcs |
+| MDAC (ota, cmfb, sw, caparray, insw, bias, clkgen, comp) | stage_gain (gain.stage_gain) | 1.8 to 1.99 | 1.863 to 1.864 | 1.842 to 1.842 | 1.856 to 1.857 | 1.852 to 1.853 | met |
+| bias start-up and output common mode | startup (startup.settle_us) | <= 10 us | none | 2.429 | 2.143 | 2.143 | missed at ss_hv |
 | comp | decide (decide.decide_ns) | <= 5 ns | 1.179 | 1.198 | 1.212 | 1.201 | met |
-| insw | input_thd (sample.thd_db) | <= -66 dBc | -94.35 | -89.99 | -95.2 | -95.13 | met |
-| amplifier and CMFB loops | loop_pm (loop.pm_deg) | >= 60 deg | 94.79 | 94.95 | 94.94 | 94.69 | met |
-| amplifier and CMFB loops | cmfb_pm (loop.cmfb_pm_deg) | >= 45 deg | 87.2 | 86.55 | 87.29 | 86.96 | met |
-| ota | ota_a0 (core_ota.a0_db) | 28 to 36 dB | 33.49 | 32.08 | 32.62 | 33.1 | met |
-| ota | ota_gm (core_ota.gm_us) | >= 210 uS | 291.1 | 224.8 | 255.5 | 255.7 | met |
-| cmfb | cmfb_cm (core_cmfb.cm_err_mv) | <= 10 mV | 0.3638 | 0.4382 | 0.3364 | 0.4696 | met |
-| sw | sw_ron (core_sw.ron_kohm) | <= 1 kOhm | 0.3196 | 0.3861 | 0.4185 | 0.4185 | met |
+| insw | input_thd (sample.thd_db) | <= -66 dBc | -92.53 | -87.74 | -91.67 | -90.73 | met |
+| amplifier and CMFB loops | loop_pm (loop.pm_deg) | >= 60 deg | 94.16 | 94.82 | 94.48 | 94.44 | met |
+| amplifier and CMFB loops | cmfb_pm (loop.cmfb_pm_deg) | >= 45 deg | 86.72 | 86.75 | 86.84 | 86.75 | met |
+| ota | ota_a0 (core_ota.a0_db) | 28 to 36 dB | 32.46 | 31.5 | 31.83 | 32.31 | met |
+| ota | ota_gm (core_ota.gm_us) | >= 210 uS | 415.4 | 302.2 | 355.6 | 355.1 | met |
+| cmfb | cmfb_cm (core_cmfb.cm_err_mv) | <= 10 mV | 0.3772 | 0.4358 | 0.3765 | 0.5223 | met |
+| sw | sw_ron (core_sw.ron_kohm) | <= 1 kOhm | 0.05316 | 0.06417 | 0.06989 | 0.06989 | met |
 | caparray | cap_ratio (core_caparray.ratio_err_pct) | <= 0.06 % | 0.04556 | 0.0555 | 0.04555 | 0.05552 | met |
 | caparray | cap_set (core_caparray.set_err_pct) | <= 0.08 % | 0.01125 | 0.01371 | 0.01125 | 0.01371 | met |
 
@@ -131,51 +126,35 @@ The figures beside the rows show where the crossings move the design most:
 
 | figure | ss_hv | ff_lv | tt_wcs | tt_bcs |
 |---|---|---|---|---|
-| vcmi from `bias` (`loop.vcmi_v`) | 0.571 V | 0.394 V | 0.498 V | 0.466 V |
-| bias current (`loop.bias_ua`) | 10.57 uA | 10.87 uA | 10.59 uA | 10.58 uA |
-| amplifier current (`loop.ota_ua`) | 27.57 uA | 28.58 uA | 27.62 uA | 27.60 uA |
-| loop unity-gain frequency (`loop.ugf_mhz`) | 4.00 MHz | 3.37 MHz | 3.50 MHz | 3.93 MHz |
-| cubic coefficient, set A (`gain.beta3_a`) | −0.0076 | −0.176 | −0.058 | −0.055 |
-| fit residual, both sets (`gain.fit_rms_mv`) | 0.126 mV | 0.291 mV | 0.083 mV | 0.108 mV |
-| largest residue (`gain.largest_residue_v`) | 0.474 V | 0.467 V | 0.470 V | 0.471 V |
+| vcmi from `bias` (`loop.vcmi_v`) | 0.622 V | 0.426 V | 0.541 V | 0.505 V |
+| bias current (`loop.bias_ua`) | 16.51 uA | 15.58 uA | 15.88 uA | 15.82 uA |
+| amplifier current (`loop.ota_ua`) | 46.90 uA | 43.94 uA | 44.85 uA | 44.66 uA |
+| loop unity-gain frequency (`loop.ugf_mhz`) | 5.05 MHz | 3.93 MHz | 4.32 MHz | 4.63 MHz |
+| cubic coefficient, set A (`gain.beta3_a`) | −0.0053 | −0.1843 | −0.0857 | −0.0409 |
+| fit residual, both sets (`gain.fit_rms_mv`) | 0.161 mV | 0.242 mV | 0.120 mV | 0.088 mV |
+| largest residue (`gain.largest_residue_v`) | 0.467 V | 0.460 V | 0.464 V | 0.465 V |
 | comparator power (`decide.power_uw`) | 2.78 uW | 2.09 uW | 2.39 uW | 2.29 uW |
-| input switch SFDR (`sample.sfdr_db`) | 91.5 dB | 86.8 dB | 92.1 dB | 92.0 dB |
-| sampling switch top plate, `core_sw.ron_top_kohm` | 1.35 kOhm | 0.70 kOhm | 1.07 kOhm | 1.07 kOhm |
+| input switch SFDR (`sample.sfdr_db`) | 76.5 dB | 84.0 dB | 90.5 dB | 88.7 dB |
+| sampling switch top plate, `core_sw.ron_top_kohm` | 0.45 kOhm | 0.23 kOhm | 0.36 kOhm | 0.36 kOhm |
 
 Fast transistors at 85 C and 1.08 V (ff_lv) are the hardest crossing for the amplifier. The bias
-sets vcmi to 0.394 V there, below the 0.40 V at ff for which the switches at vcmi were sized, and
-the cubic term is 23 times that of ss_hv. The stage gain and the loop margins still hold. The
-cubic fit leaves 0.29 mV rms at ff_lv (0.32 mV for set A, 0.25 mV for set B), above the 0.2 mV that
-the architecture allows the fit, which has no row of its own. The capacitor array
-sees only the cap corner, so tt_wcs repeats ss_hv and tt_bcs repeats ff_lv.
+sets vcmi to 0.426 V there, and the cubic term is 35 times that of ss_hv. The stage gain and the
+loop margins still hold. The cubic fit leaves 0.24 mV rms at ff_lv (0.29 mV for set A, 0.15 mV
+for set B), above the 0.2 mV that the architecture allows the fit, as at ff (`sweep-fit` in
+`signoff/pending`). The capacitor array sees only the cap corner, so tt_wcs repeats ss_hv and
+tt_bcs repeats ff_lv.
 
 ## Failures
 
-`startup` stopped at two crossings with ngspice's "timestep too small" and printed no figure:
+`startup` stopped at ss_hv with ngspice's "timestep too small" (3.572 us, node refp, 0.37 ns
+after a rising clk edge) and printed no figure. The earlier crossings of the cells before the
+mirror and switch changes stopped at the same place in the clock cycle: ss_hv at 1.858 us (refp,
+0.36 ns after a rising edge) and tt_wcs at 3.143 us (refn, 0.34 ns after a falling edge). tt_wcs
+now runs through. The rising edge is the sample instant, where the comparators' threshold plates
+switch onto refp and refn. The stop is not mended, and it stays listed in `signoff/pending`
+(`crossings`).
 
-| crossing | stop | node | instant |
-|---|---|---|---|
-| ss_hv | 1.858 us | refp | 0.36 ns after a rising clk edge |
-| tt_wcs | 3.143 us | refn | 0.34 ns after a falling clk edge |
-
-They match the stops on refp and refn of the long decks at the sign-off corners, which fall at
-the same instants after a clock edge. The committed bias cell in place of the working copy stopped tt_wcs at the same
-3.143 us (node refp), so the bias change did not cause it. The same deck at tt, on the netlists of
-these runs, stopped at 5.293 us (refp, 7.7 ns after a rising edge, where the DAC switches close).
-
-These stops were not mended here. Their cause lies in the reference nets' decoupling and in what
-switches onto them (`puck_core`, `sw`, `clkgen`). The working tree changed afterwards
-(`cells/sw.spice`, `layout/sw.tcl`, `cells/clkgen.spice`, `benches/mdac_sweep.sp`, not committed
-at the time), and on that tree `startup` ran through at all three:
-
-| crossing or corner | settle_us | cm_err_mv | netlists |
-|---|---|---|---|
-| ss_hv | 1.857 | 0.21 | sw.gds 8674c496, sw.spice 1c39c42a, clkgen.spice 205f1aea |
-| tt_wcs | 2.429 | 0.73 | the same |
-| tt | 2.429 | 0.76 | the same |
-
-Because any change to the netlist moves these stops, the two crossings stay listed in
-`signoff/pending` until `make crossings` runs on a committed tree without them.
-
-`gain` at tt_wcs and tt_bcs on that later tree gave a stage gain of 1.862 to 1.863 for both
-crossings (1.875 to 1.877 on the netlists of the table), inside the row.
+The same deck with its step cap at 0.25 ns instead of 0.5 ns (a copy outside the runner, run once
+at ss_hv through `signoff sim` on the same netlists) runs through: settle_us = 1.571 and
+cm_err_mv = −0.32, inside the row. This shows the start-up itself at ss_hv; it does not make the
+committed deck run through.

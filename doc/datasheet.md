@@ -95,8 +95,9 @@ miss their limit and are listed in `signoff/pending`.
 The SNDR record holds 4096 conversions of a coherent −1 dBFS sine (1999 cycles) taken after a
 calibration of 2^17 conversions. The model's parameters come from the MDAC sweep (stage gain per
 set, cubic, DAC error, offsets, memory, cycle-1 term) and the sampling deck (signal-dependent lag)
-at the corner; comparator offsets and noise are typed in from the offset bench and .noise
-estimates.
+at the corner, and the residue and comparator noise from .noise estimates at the corner
+(`benches/noise.sp`, `benches/comp_noise.sp`); comparator offsets are typed in from the offset
+bench.
 
 ### Converter and blocks (transistors)
 
@@ -155,11 +156,20 @@ at tt.
 
 ## Noise
 
-Noise enters the model as estimates, not as transient noise of the transistors. The comparator's
-input-referred noise is a .noise estimate (0.53–0.58 mV rms at tt, up to 0.73 mV at ff; the model
-uses 0.73 mV at every corner). The amplifier's noise is the budget figure of 0.175 mV rms a
-residue at the output, itself a .noise estimate of the plan, because no .noise run of the
-amplification phase feeds the model yet. kT/C of the 2 pF sampling capacitance is 64.4 uV rms.
+Noise enters the model as estimates, not as transient noise of the transistors. The model bench
+runs two .noise decks at each corner and adds their figures to the model:
+
+| source | tt | ss | ff | deck |
+|---|---|---|---|---|
+| residue held by the sampling set, amplifier and switches (uV rms) | 116.0 | 140.4 | 134.3 | `benches/noise.sp` |
+| comparator, input-referred, one decision (mV rms) | 0.55 | 0.45 | 0.68 | `benches/comp_noise.sp` |
+
+The residue noise is the difference that set B holds while set A amplifies, integrated from 60 Hz
+to 10 GHz on the extracted core. Referred to the input over the 13 residues it is 5.0e-9 to
+7.3e-9 V². The comparator's figure adds the charge sampled on its input capacitors and the input
+pair's noise over its integration time (schematic comparator), and exceeds the 0.4 mV budget.
+kT/C of the 2 pF vin sample is 64.4 uV rms, computed. These figures come from the decks run
+alone through `signoff sim` at each corner, and the model bench's log prints the same ones.
 
 ## Plots
 
@@ -178,8 +188,11 @@ The layouts of the drawn blocks are `layout_caparray.png`, `layout_sw.png`, `lay
 
 The transistors' first three residues of the staircase agree with the model's equations to within
 0.5 mV only at tt; at ss and ff the largest difference is a few millivolts (row `resid3_agree`),
-while the codes agree within 2 LSB at every corner. The MDAC sweep's fit leaves more than 0.2 mV rms
-at ff. The present cells (mirrors at 1.5 uA a finger, three top-plate gates a side) have not been
-run at the crossings of `crossings.md`, which records the cells before them. One staircase run at ss
-stops at a 0.5 ns step and is run again at 0.25 ns. These and every other open item are listed with
+while the codes agree within 2 LSB at every corner. The largest differences fall in the first
+conversion after `rst_n` rises, which the model does not describe: at ff its first residue is up
+to 2.7 mV off (about 1.5 mV referred to the input). The MDAC sweep's fit leaves more than 0.2 mV rms
+at ff. At the crossings of `crossings.md` every row holds, but the start-up run at ss_hv stops with
+ngspice's "timestep too small" and gives no figure. The staircase run at ss whose 0.5 ns step
+stops in the same way runs at 0.25 ns. The amplifier's linear swing is ±0.21 V a side at ss against
+±0.26 V; the cubic term of the calibration takes up the compression. These and every other open item are listed with
 their figures in `signoff/pending`.

@@ -333,6 +333,12 @@ name the run that made them; all are schematic simulations unless said otherwise
   already measured 0.437 (summing node 258–261 fF at tt and ff, not the 0.2 pF of the plan). The
   top short was cut from 16u/32u to 12u/24u, with the bottom shorts raised from 16u/32u to 24u/48u
   (they load only the output and the references), to keep tt above 0.435. Open at ff.
+- **Beta on the extracted core is lower.** `make beta` (AC at 1 MHz with the outputs held, the
+  amplification phase with the three tA gates a side, extracted sw and caparray) gives Cf / Ctot =
+  0.387 at tt, 0.393 at ss and 0.378 at ff, with Ctot 2.62 pF and Cf 1.02 pF at tt. The figures above
+  came from the schematic sw with estimated wires. The stage gain still holds its row at every
+  corner (1.842 to 1.862), and the lower loop gain goes into the calibrated gain. Open as
+  `feedback-beta`.
 - **Runs of the memory bench stopped with 'timestep too small'.** At the ph node with 50 Ohm
   sources straight onto clkgen; at dh_b, in_b and refp with the bench's logic through stdcell
   buffers (as in mdac_sweep), the stops falling 9.9 ns after a rising edge at ss, just before the
@@ -504,6 +510,38 @@ name the run that made them; all are schematic simulations unless said otherwise
   source 3.5 ns after the edge, where the converter's comparators decide after the strobe. The same
   sweep with valid from its own comparators gave eps 0.002444 against 0.002454, which explains
   none of it.
+
+## Residues against the model (resid3_agree)
+
+The first three residues of the staircase conversions depart from the model fitted on the MDAC
+sweep by up to 0.25 mV at tt, 1.81 mV at ss and 2.70 mV at ff (`conv`, extracted core), against
+0.5 mV. The largest departures fall in the first conversion after reset of each run (level 0):
+−1.81 mV on R1 at ss and +2.70 mV at ff for the −439 mV level, and up to 0.7 mV (ss) and 1.2 mV (ff)
+on R2 and R3 of the other runs' first levels. The second level of each run stays within 0.63 mV
+at ss and 0.46 mV at ff. The three attempts below were judged on the clean-clone run's own
+waveforms (build/signoff/puck/spec/conv at ss and ff), with reruns of single decks on the same
+netlists.
+
+1. *A warm-up conversion at mid-scale before the first level* (stair0 rerun at ss and ff, the
+   −439 and +439 mV levels after a conversion of 0 V). At ff the −439 mV level's R1 departs by
+   −0.02 mV instead of +2.70 mV, and the run's worst is 0.54 mV. At ss the same R1 departs by
+   −1.10 mV instead of −1.81 mV. So the first conversion after reset is not in the steady state
+   that the sweep describes, most at ff. Not adopted: it adds 4 us to each of the twelve staircase
+   runs (a third more of `conv`'s CPU, with CI over its budget), and ss stays over 0.5 mV.
+2. *More terms in the sweep's fit* (k·x, |k|·x, x², a cubic for each set, x⁵; least squares on the
+   same sweep, compared offline). The fit residual falls from 0.153 to 0.132 mV rms at ss and from
+   0.239 to 0.195 mV at ff, but the staircase's departures do not move: worst 1.74 to 1.89 mV at ss
+   and 2.16 to 3.18 mV at ff, the second levels 0.62 to 0.80 mV at ss. The departure is not a
+   static term that the sweep misses.
+3. *Two more sweep groups with cycle-1 points at the staircase's x = ±0.189 V, k = ∓1* (nine groups,
+   sweep rerun at ss and ff). The fit leaves 0.165 mV rms at ss and 0.235 mV at ff. The second
+   levels now stay within 0.24 mV at ss and 0.34 mV at ff, but the first levels still depart by
+   1.52 mV (ss) and 2.73 mV (ff). Together with the warm-up of attempt 1, stair0 reaches 0.52 mV at
+   ss and 0.43 mV at ff. Not adopted for the same cost, and ss would still miss 0.5 mV.
+
+The row stays open in `signoff/pending` with its figures from the whole run. The first conversion
+after `rst_n` rises is therefore up to 2.7 mV off on its first residue at ff (about 1.5 mV
+referred to the input), one conversion among the 2^17 of the calibration.
 
 ## Residue noise (benches/noise.sp)
 
