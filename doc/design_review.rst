@@ -94,7 +94,8 @@ Review of the plan
        cycle-1 gain and offset, fitted from a sweep whose groups follow a conversion; ``conv``
        compares the transistors' residues with them (project row ``resid3_agree``): 0.25, 1.81 and
        2.70 mV at tt, ss, ff (bench output of the whole run; signoff left the ss rows of ``conv``
-       unmeasured in that run, design notes). Open at ss and ff.
+       unmeasured in that run, design notes). Open at ss and ff after three recorded attempts
+       (design notes, residues against the model): the first conversion after reset departs most.
    * - R11
      - ``in_sel`` alone can't mark cycle 0: vin stayed on the buses through half of cycle 1.
      - high
