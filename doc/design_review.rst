@@ -56,8 +56,9 @@ Review of the plan
      - An amplifier gain window of 28–40 dB is too wide for the 15 dB SNDR row.
      - high
      - A0 at most 36 dB at every corner, centred near 33–34 dB.
-     - ``loop`` prints a0_db: 32.9, 33.5, 32.0 dB at tt, ss, ff (extracted core). ``model`` prints
-       the radix-2 SNDR beside ``sndr_gain_db``: 35.4, 35.2 and 34.4 dB at tt, ss, ff (model, whole run).
+     - ``loop`` prints a0_db: 32.1, 32.5, 31.5 dB at tt, ss, ff (extracted core, whole run). ``model``
+       prints the radix-2 SNDR beside ``sndr_gain_db``: 34.8, 35.4 and 34.0 dB at tt, ss, ff (model,
+       whole run).
    * - R7
      - Histogram extremes trimmed by a fixed count are biased by comparator noise.
      - high
@@ -65,7 +66,7 @@ Review of the plan
      - The estimator's tests with known η and noise (``tests/test_estimator.py``); after calibration on
        the model the engine's codes lie within 2 LSB worst and 0.47 LSB rms at tt, ss and ff
        (``logic``, model). η3 is held to its physical bounds (``signoff/pending``). ``model``
-       compares the coefficients of 2^17 and 2^19 conversions (row ``settle``): 0.18, 0.03 and 0.39 dB at tt, ss,
+       compares the coefficients of 2^17 and 2^19 conversions (row ``settle``): 0.10, 0.11 and 0.54 dB at tt, ss,
        ff (model, whole run).
    * - R8
      - Settling at ss ignored the wcs capacitors and the cycle-0 overdrive.

@@ -30,7 +30,7 @@ corrected with it. Full scale is 1 V peak-to-peak differential with a 0.5 V refe
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of 2026-12-21 (`signoff run signoff/puck.toml`
+The figures come from `.ci/run` on a clean clone of commit 051bc5b (2026-12-21, `signoff run signoff/puck.toml`
 and `signoff run signoff/core.toml`). The four drawn blocks (`ota`, `cmfb`, `sw`, `caparray`) are
 simulated from their extracted layouts (capacitance only), `bias`, `comp`, `insw`, `clkgen` and the
 stdcells from their schematics. The SNDR rows run on the real-number model with the calibration
@@ -42,13 +42,13 @@ estimate. `doc/datasheet.md` has the same tables with the operation and calibrat
 
 | parameter | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| SNDR after a sine calibration, −1 dBFS at 122.0 kHz (`sndr`) | ≥ 56 dB | 59.4 | 58.9 | 58.5 | met |
-| SNDR after a Gaussian-noise calibration (`sndr`) | ≥ 56 dB | 58.8 | 58.8 | 57.9 | met |
-| SNDR gain over radix 2 without the cubic term (`sndr_gain`) | ≥ 15 dB | 24.6 | 23.5 | 24.5 | met |
-| SNDR with the coefficients of 2^17 against 2^19 conversions (`settle`) | ≤ 1 dB | 0.18 | 0.03 | 0.39 | met |
-| SFDR after the sine calibration | – | 72.6 | 72.9 | 68.6 | |
-| SNDR with radix 2 and no cubic term | – | 34.8 | 35.3 | 34.0 | |
-| η1 after the sine calibration | – | 0.5391 | 0.5368 | 0.5432 | |
+| SNDR after a sine calibration, −1 dBFS at 122.0 kHz (`sndr`) | ≥ 56 dB | 59.8 | 59.2 | 58.6 | met |
+| SNDR after a Gaussian-noise calibration (`sndr`) | ≥ 56 dB | 59.1 | 59.0 | 57.9 | met |
+| SNDR gain over radix 2 without the cubic term (`sndr_gain`) | ≥ 15 dB | 25.0 | 23.8 | 24.6 | met |
+| SNDR with the coefficients of 2^17 against 2^19 conversions (`settle`) | ≤ 1 dB | 0.10 | 0.11 | 0.54 | met |
+| SFDR after the sine calibration | – | 72.9 | 76.3 | 68.6 | |
+| SNDR with radix 2 and no cubic term | – | 34.8 | 35.4 | 34.0 | |
+| η1 after the sine calibration | – | 0.5390 | 0.5370 | 0.5428 | |
 
 The SNDR record holds 4096 conversions of a coherent −1 dBFS sine (1999 cycles) taken after a
 calibration of 2^17 conversions. The model's parameters come from the MDAC sweep (stage gain per
@@ -90,6 +90,7 @@ at the finer step from the start.
 |---|---|---|---|---|---|
 | OTA open-loop gain (`core_ota`) | 28–36 dB | 32.1 | 32.5 | 31.5 | met |
 | OTA input-device gm (`core_ota`) | ≥ 210 uS | 355.3 | 412.4 | 304.7 | met |
+| OTA linear swing a side, gain within 90 % of its peak (`core_ota`, no row) | ≥ ±0.26 V at ss | ±0.212 | ±0.209 | ±0.195 | open |
 | Cs/Cf error with wiring (`core_caparray`) | ≤ 0.06 % | 0.050 | 0.046 | 0.056 | met |
 | set-to-set gain difference (`core_caparray`) | ≤ 0.08 % | 0.012 | 0.011 | 0.014 | met |
 | σ(Cs/Cf), σ(set to set), 30 mismatch samples | ≤ 0.06 %, ≤ 0.08 % | 0.052, 0.039 | – | – | met |
@@ -112,14 +113,10 @@ The engine is 4,327 sg13g2 cells (609 flip-flops). Its η1 and η3 equal the Pyt
 for bit on the model's streams at each corner and on the transistors' decisions of the staircase
 at tt.
 
-The run of 3d49f14 spent 77 minutes on the rows and then ran the planted faults, the model
-bench's fault at its three corners one after another (46 minutes for the faults); `signoff run
-signoff/puck.toml` took 122 minutes and 513 CPU-minutes summed over its runs, against a budget of 45 minutes and 360 CPU-minutes (the specification's 30-minute aim is open,
-`ci-time`). In that run one staircase run at ss stopped at 0.5 ns and was run again at 0.25 ns;
-signoff read the stop message in the bench's output and left the three conv rows unmeasured at
-ss, so their ss figures above are the bench's own output, and the bench now runs that staircase at
-0.25 ns from the start (`signoff sim` at ss: 1 LSB, 1.81 mV). `signoff/pending` lists every open
-row, part and budget with its reason.
+The clean-clone `.ci/run` took 72 minutes. `signoff run signoff/puck.toml` spent 45 minutes on the
+rows and 26 on the five planted faults: 71 minutes wall and 400 CPU-minutes summed over its runs,
+against a budget of 45 minutes and 360 CPU-minutes (the specification's 30-minute aim is open,
+`ci-time`). `signoff/pending` lists every open row, part and budget with its reason.
 
 ## Set-up and use
 

@@ -70,7 +70,7 @@ must therefore be busy: a sine or noise that crosses ±Vref/4 is enough, while a
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of 2026-12-21 (`signoff run
+Every figure below comes from `.ci/run` on a clean clone of commit 051bc5b (2026-12-21, `signoff run
 signoff/puck.toml` and `signoff run signoff/core.toml`), unless a row names another run. The
 corners are tt (1.2 V, 27 C), ss (1.08 V, −20 C, wcs passives) and ff (1.32 V, 85 C, bcs
 passives). The source column says what was simulated: *model* is the real-number model with the
@@ -84,13 +84,13 @@ miss their limit and are listed in `signoff/pending`.
 
 | parameter | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| SNDR after a sine calibration, −1 dBFS at 122.0 kHz (`sndr`) | ≥ 56 dB | 59.4 | 58.9 | 58.5 | met |
-| SNDR after a Gaussian-noise calibration (`sndr`) | ≥ 56 dB | 58.8 | 58.8 | 57.9 | met |
-| SNDR gain over radix 2 without the cubic term (`sndr_gain`) | ≥ 15 dB | 24.6 | 23.5 | 24.5 | met |
-| SNDR with the coefficients of 2^17 against 2^19 conversions (`settle`) | ≤ 1 dB | 0.18 | 0.03 | 0.39 | met |
-| SFDR after the sine calibration | – | 72.6 | 72.9 | 68.6 | |
-| SNDR with radix 2 and no cubic term | – | 34.8 | 35.3 | 34.0 | |
-| η1 after the sine calibration | – | 0.5391 | 0.5368 | 0.5432 | |
+| SNDR after a sine calibration, −1 dBFS at 122.0 kHz (`sndr`) | ≥ 56 dB | 59.8 | 59.2 | 58.6 | met |
+| SNDR after a Gaussian-noise calibration (`sndr`) | ≥ 56 dB | 59.1 | 59.0 | 57.9 | met |
+| SNDR gain over radix 2 without the cubic term (`sndr_gain`) | ≥ 15 dB | 25.0 | 23.8 | 24.6 | met |
+| SNDR with the coefficients of 2^17 against 2^19 conversions (`settle`) | ≤ 1 dB | 0.10 | 0.11 | 0.54 | met |
+| SFDR after the sine calibration | – | 72.9 | 76.3 | 68.6 | |
+| SNDR with radix 2 and no cubic term | – | 34.8 | 35.4 | 34.0 | |
+| η1 after the sine calibration | – | 0.5390 | 0.5370 | 0.5428 | |
 
 The SNDR record holds 4096 conversions of a coherent −1 dBFS sine (1999 cycles) taken after a
 calibration of 2^17 conversions. The model's parameters come from the MDAC sweep (stage gain per
@@ -121,17 +121,13 @@ bench.
 | residue 1 against the model (`conv`) | ≤ 3 mV | 0.22 | 1.81 | 2.70 | met |
 | residues 1–3 against the model (`conv`) | ≤ 0.5 mV | 0.25 | 1.81 | 2.70 | open (ss, ff) |
 
-The conv figures at ss are those the bench printed in the same run; signoff left the three conv
-rows unmeasured there, because the bench's output carried ngspice's stop message of a staircase
-run that it had run again at a finer step (design notes). The bench now runs that one staircase
-at the finer step from the start.
-
 ### Drawn blocks (`signoff/core.toml`, extracted)
 
 | parameter | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | OTA open-loop gain (`core_ota`) | 28–36 dB | 32.1 | 32.5 | 31.5 | met |
 | OTA input-device gm (`core_ota`) | ≥ 210 uS | 355.3 | 412.4 | 304.7 | met |
+| OTA linear swing a side, gain within 90 % of its peak (`core_ota`, no row) | ≥ ±0.26 V at ss | ±0.212 | ±0.209 | ±0.195 | open |
 | Cs/Cf error with wiring (`core_caparray`) | ≤ 0.06 % | 0.050 | 0.046 | 0.056 | met |
 | set-to-set gain difference (`core_caparray`) | ≤ 0.08 % | 0.012 | 0.011 | 0.014 | met |
 | σ(Cs/Cf), σ(set to set), 30 mismatch samples | ≤ 0.06 %, ≤ 0.08 % | 0.052, 0.039 | – | – | met |
@@ -168,8 +164,8 @@ The residue noise is the difference that set B holds while set A amplifies, inte
 to 10 GHz on the extracted core. Referred to the input over the 13 residues it is 5.0e-9 to
 7.3e-9 V². The comparator's figure adds the charge sampled on its input capacitors and the input
 pair's noise over its integration time (schematic comparator), and exceeds the 0.4 mV budget.
-kT/C of the 2 pF vin sample is 64.4 uV rms, computed. These figures come from the decks run
-alone through `signoff sim` at each corner, and the model bench's log prints the same ones.
+kT/C of the 2 pF vin sample is 64.4 uV rms, computed. The model bench ran both decks at each
+corner in the whole run above and wrote these figures into its parameter files.
 
 ## Plots
 

@@ -270,6 +270,26 @@ name the run that made them; all are schematic simulations unless said otherwise
   not ended after 30 minutes. Fix: `reset` between op and ac, so the second solution takes the
   first one's path (tt, ss and ff: 94.4, 97.5, 94.8 degrees).
 
+- **The whole run of 051bc5b.** `.ci/run` on a clean clone took 72 minutes with twelve signoff
+  slots on 8 cores. `signoff run signoff/puck.toml` spent 45 minutes on the rows and 26 on the five
+  planted faults (71 minutes wall, 400 CPU-minutes summed over its runs); core.toml 37 s. ngspice's
+  analysis time of each bench (`make cpu`, elapsed, so about twice the CPU with the queue sharing
+  the cores) in minutes:
+
+  | bench | runs a corner | tt | ss | ff |
+  |---|---|---|---|---|
+  | conv (4 staircase runs; the sweep is the model bench's) | 4 | 130.7 | 133.0 | 116.9 |
+  | model (sweep, sampling deck, two noise decks) | 4 | 32.4 | 32.5 | 32.5 |
+  | memory | 2 | 29.4 | 28.3 | 26.2 |
+  | startup | 1 | 11.2 | 11.5 | 12.8 |
+  | power | 1 | 14.5 | | |
+  | offset (30 samples) | 30 | 26.2 | | |
+  | sample | 1 | 4.5 | 4.6 | 3.6 |
+  | decide | 1 | 3.2 | 3.2 | 3.4 |
+  | loop | 1 | 2.1 | 2.5 | 0.8 |
+
+  The gain bench reads the model bench's sweep and runs no ngspice of its own.
+
 ## Measurement
 
 - **Set B's gain read 0.915 at tt and 0.395 at ss** (gain bench, per-set cubic fit) while its
