@@ -238,25 +238,6 @@ def report_noise(totals, noise):
                         for block, share in sorted(shares.items(), key=lambda kv: -kv[1])))
 
 
-def noise_main():
-    """The noise deck alone at the corner, its figures printed."""
-    def main():
-        totals, noise = run_noise()
-        report_noise(totals, noise)
-        held, shares = noise["held"]
-        print(f"amp_noise_uv = {held * 1e6:.3f}")
-        print(f"output_noise_uv = {noise['out'][0] * 1e6:.3f}")
-        print(f"held_noise_change = {totals['held_change']:.5f}")
-        print(f"held_noise_raw_uv = {totals['held_total_10g'] * 1e6:.3f}")
-        print(f"held_noise_raw_100g_uv = {totals['held_total_100g'] * 1e6:.3f}")
-        print(f"output_noise_raw_uv = {totals['onoise_total_10g'] * 1e6:.3f}")
-        print(f"output_noise_raw_100g_uv = {totals['onoise_total_100g'] * 1e6:.3f}")
-        for block in ("ota", "cmfb", "bias", "sw", "leakage"):
-            print(f"noise_share_{block} = {shares.get(block, 0.0):.4f}")
-        return 0
-    sim.bench_main("noise", main)
-
-
 # ---- comparator noise ----
 
 # Figures of the comparator noise deck (V rms, input-referred): the sampled part integrated to
@@ -298,18 +279,6 @@ def report_comp_noise(comp):
     say(f"comparator noise {comp['comp_noise_v'] * 1e6:.1f} uV rms: sampled "
         f"{comp['comp_ktc_v'] * 1e6:.1f} uV rms to 100 GHz ({comp['comp_ktc_1t_v'] * 1e6:.1f} to "
         f"1 THz), latch {comp['comp_latch_v'] * 1e6:.1f} uV rms")
-
-
-def comp_noise_main():
-    """The comparator noise deck alone at the corner, its figures printed."""
-    def main():
-        comp = run_comp_noise()
-        report_comp_noise(comp)
-        for key in ("comp_ktc_v", "comp_latch_v", "comp_noise_v"):
-            print(f"{key[:-2]}_uv = {comp[key] * 1e6:.3f}")
-        print(f"comp_ktc_change = {comp['ktc_change']:.5f}")
-        return 0
-    sim.bench_main("comp_noise", main)
 
 
 # ---- parameter file ----

@@ -73,7 +73,7 @@ name the run that made them; all are schematic simulations unless said otherwise
   input pair (8u/0.3u), which gave 9.2 mV; the integration capacitors then gave 7.2 mV.
 - **Noise is over its budget** (a .noise estimate, not a row). The comparator noise deck
   (benches/comp_noise.sp, one comparator from plain sources) gives 0.55 mV rms at tt, 0.45 mV at ss
-  and 0.68 mV at ff against 0.4 mV (deck alone through `signoff sim`, schematic comparator). It adds
+  and 0.68 mV at ff against 0.4 mV (model bench, whole run of 051bc5b, schematic comparator). It adds
   two parts as variances. The sampled part is the gate charge kept when the reset opens, integrated
   from 60 Hz to 100 GHz in the tracking state and divided by Cin (0.45, 0.39, 0.53 mV); the gate
   attenuation Cin/Ctot (0.66 at every corner) comes from two decisions in a transient. The latch
@@ -569,7 +569,7 @@ The noise deck holds the MDAC in the amplification phase with every gate at DC: 
 k = 0, set B tracks the output, both comparators track the bus and the CMFB sits in phi2. The
 difference that set B holds (a noiseless probe on its plates) is integrated from 60 Hz to 10 GHz
 and is the model's `amp_noise`: 116.0 uV rms at tt, 140.4 at ss and 134.3 at ff (a .noise
-estimate, the deck alone through `signoff sim`, extracted core). Referred to the input over the 13
+estimate, model bench in the whole run of 051bc5b, extracted core). Referred to the input over the 13
 residues this is 5.0e-9 to 7.3e-9 V², inside the 1.2e-8 V² budget. The amplifier gives 74 % of the
 variance at tt and 80 % at ff, mostly its PMOS current sources. At ss the switches give 63 %, and
 the aA gate alone 37 % (one 4u/8u gate near threshold at vcmi = 0.62 V). The budget holds, so aA
