@@ -32,27 +32,6 @@ def test_recorded_log_gives_its_figures():
     assert 0 < found["ktc_change"] < 0.01
 
 
-@pytest.mark.parametrize("scale", [1e3, 1e-3])
-def test_total_in_another_unit_fails(scale):
-    line = line_of("comp_noise_v")
-    with pytest.raises(sim.SimError, match="outside"):
-        model.read_comp_noise(edited(line, f"comp_noise_v = {TOTAL_TT * scale:g}"))
-
-
-def test_missing_repeated_or_garbled_figure_fails():
-    line = line_of("comp_latch_v")
-    with pytest.raises(sim.SimError, match="no comp_latch_v"):
-        model.read_comp_noise(edited(line, ""))
-    with pytest.raises(sim.SimError, match="twice"):
-        model.read_comp_noise(edited(line, line + "\n" + line))
-    with pytest.raises(sim.SimError, match="not a number"):
-        model.read_comp_noise(edited(line, "comp_latch_v = 3.1e-4V"))
-    with pytest.raises(sim.SimError, match="no comp_noise_v"):
-        model.read_comp_noise(edited("comp_noise_v = ", "comp_noise_v := "))
-    with pytest.raises(sim.SimError):
-        model.read_comp_noise("")
-
-
 def test_total_must_be_the_sum_of_its_parts():
     # a total equal to one part, or to the plain sum, is not the root-sum-square
     for wrong in (KTC_TT, KTC_TT + LATCH_TT):

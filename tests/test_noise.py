@@ -1,4 +1,4 @@
-"""Tests of the model bench's reading of the noise deck."""
+"""Tests of the model bench's reading of the noise decks."""
 import math
 from pathlib import Path
 
@@ -13,12 +13,6 @@ PARTS = CASES / "noise_parts_small.txt"
 PARTS_LEAK = CASES / "noise_parts_small_leak.txt"
 
 
-def edited(old, new):
-    text = RECORDED.read_text()
-    assert old in text
-    return text.replace(old, new)
-
-
 def test_recorded_log_gives_its_totals():
     totals = model.read_noise(RECORDED.read_text())
     print("totals", totals)
@@ -26,26 +20,50 @@ def test_recorded_log_gives_its_totals():
     assert set(totals) == set(model.NOISE_TOTALS)
 
 
+# Both decks' logs are read by model.read_totals: (reader, recorded log, the figure scaled to
+# another unit, a figure to drop, repeat and garble, its garbled value, a figure whose "=" is lost)
+DECKS = {
+    "noise": (model.read_noise, RECORDED, "held_total_10g", "onoise_total_100g", "nan(ind)",
+              "held_total_10g"),
+    "comp_noise": (model.read_comp_noise, CASES / "comp_noise_tt_log.txt", "comp_noise_v",
+                   "comp_latch_v", "3.1e-4V", "comp_noise_v"),
+}
+
+
+def line_of(log, key):
+    return next(ln for ln in log.read_text().splitlines() if ln.startswith(key + " = "))
+
+
+def replaced(log, old, new):
+    text = log.read_text()
+    assert old in text
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("deck", DECKS)
 @pytest.mark.parametrize("scale", [1e3, 1e-3])
-def test_total_in_another_unit_fails(scale):
-    line = next(ln for ln in RECORDED.read_text().splitlines() if ln.startswith("held_total_10g"))
+def test_total_in_another_unit_fails(deck, scale):
+    read, log, key, *_ = DECKS[deck]
+    line = line_of(log, key)
     value = float(line.split("=")[1])
     with pytest.raises(sim.SimError, match="outside"):
-        model.read_noise(edited(line, f"held_total_10g = {value * scale:g}"))
+        read(replaced(log, line, f"{key} = {value * scale:g}"))
 
 
-def test_missing_repeated_or_garbled_total_fails():
-    line = next(ln for ln in RECORDED.read_text().splitlines() if ln.startswith("onoise_total_100g"))
-    with pytest.raises(sim.SimError, match="no onoise_total_100g"):
-        model.read_noise(edited(line, ""))
+@pytest.mark.parametrize("deck", DECKS)
+def test_missing_repeated_or_garbled_total_fails(deck):
+    read, log, _, key, garbled, other = DECKS[deck]
+    line = line_of(log, key)
+    with pytest.raises(sim.SimError, match=f"no {key}"):
+        read(replaced(log, line, ""))
     with pytest.raises(sim.SimError, match="twice"):
-        model.read_noise(edited(line, line + "\n" + line))
+        read(replaced(log, line, line + "\n" + line))
     with pytest.raises(sim.SimError, match="not a number"):
-        model.read_noise(edited(line, "onoise_total_100g = nan(ind)"))
-    with pytest.raises(sim.SimError, match="no held_total_10g"):
-        model.read_noise(edited("held_total_10g = ", "held_total_10g := "))
+        read(replaced(log, line, f"{key} = {garbled}"))
+    with pytest.raises(sim.SimError, match=f"no {other}"):
+        read(replaced(log, f"{other} = ", f"{other} := "))
     with pytest.raises(sim.SimError):
-        model.read_noise("")
+        read("")
 
 
 def test_convergence_limit_on_both_sides():
