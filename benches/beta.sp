@@ -1,8 +1,4 @@
 puck-loop beta: feedback factor of the amplification phase
-* Set A amplifies with k = 0 and set B tracks the output, every switch gate at a DC level, as in
-* benches/noise.sp. The amplifier's outputs are held at 0.55 V and its inputs are the summing
-* nodes. beta = Cf / Ctot at 1 MHz: Cf is the capacitance from the outputs to the summing nodes,
-* Ctot all the capacitance on the summing nodes, the amplifier's input included.
 
 * ---- supplies, references and bias current ----
 vdd vdd 0 dc {vdd}

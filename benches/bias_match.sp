@@ -1,9 +1,4 @@
-puck-loop bias_match: output common mode against the mismatch of the bias references
-* The bias cell and the amplifier at their operating point, with the switched-capacitor CMFB
-* replaced by its settled balance (cmc - vbcm = output common mode - vcm, where the refresh
-* capacitors carry no charge from phase to phase). The summing nodes sit at vcmi, held there by
-* an ideal differential feedback of 0.44, the amplifying phase's beta. Each mismatch sample is
-* one operating point.
+puck-loop bias_match: output common mode over bias mismatch
 
 Vdd vdd 0 {vdd}
 Vvcm vcm 0 0.55

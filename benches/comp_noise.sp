@@ -1,4 +1,4 @@
-puck-loop comp noise: input-referred noise of a comparator decision, a .noise estimate
+puck-loop comp_noise: comparator input-referred noise
 .include $HEADER
 .include $NETLIST
 

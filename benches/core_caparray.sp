@@ -1,10 +1,4 @@
-puck-loop core_caparray: capacitor ratios of both sets, from the array alone
-* Each top plate in turn is driven through 50 Ohm with 1 V at 1 MHz while every other net is held
-* at AC ground by a 0 V source; the current into a bottom plate's source gives that capacitor,
-* with the wiring that the extraction adds between the two plates.
-* Prints, for each set and side, the ratio error Cs/Cf - 1 in percent (ratio_ap_pct and so on),
-* ratio_err_pct (the largest in magnitude) and set_err_pct, the largest relative difference
-* between the two sets' stage gains 1 + Cs/Cf on the same side, in percent.
+puck-loop core_caparray: capacitor ratios of both sets
 
 * one copy of the array for each driven top plate
 xap tap tan csap csan cfap cfan tbp tbn csbp csbn cfbp cfbn 0 caparray

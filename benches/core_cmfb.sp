@@ -1,11 +1,4 @@
-puck-loop core_cmfb: output common mode held by the switched-capacitor CMFB with its own switching
-* The residue amplifier and its bias cell, inputs at vcmi behind 3 kOhm (the reset switch at ss),
-* each output loaded with 2 pF of MIM for the other set and the comparators. The CMFB's phases
-* come through 50 Ohm at 3.5 MHz, non-overlapping by 2 ns, as clkgen gives them. Supplies and
-* sources rise from 0 in 100 ns. After 25 clock periods (7.1 us) the output common mode is read at the end of each
-* phase of the last four clock periods, which holds every charge kick the switches leave.
-* Prints cm_err_mv, the largest distance of those readings from vcm, and cm_mv, the last one's
-* offset with its sign.
+puck-loop core_cmfb: output common mode held by the CMFB
 .include ../cells/bias.spice
 
 * Every node 1 Tohm to ground, so that the nets behind open switches have a DC level

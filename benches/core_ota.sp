@@ -1,14 +1,4 @@
-puck-loop core_ota: open-loop gain, transconductance and linear swing of the residue amplifier alone
-* The bias cell with the bench current sets every gate. The inputs sit at vcmi behind 3 kOhm, the
-* reset switch's resistance at ss; each output carries its amplification-phase load, the CMFB cell
-* with its refresh capacitors on the outputs (phi1) and 2 pF of MIM for the other set and the
-* comparators.
-* Bench-only elements: a 1 GH inductor from a behavioural source gives cmc the CMFB's
-* switched-capacitor steady state, V(cmc) = vbcm + Vcm(out) - vcm; it is open over the AC sweep.
-* Prints a0_db (differential gain at 1 kHz), gm_us (one input device, from a copy whose outputs
-* are held at 0.55 V), ota_ua (the amplifier's supply current) and swing_v, the linear swing a
-* side: half the differential output at which the incremental gain of a DC sweep of vid falls to
-* 90 % of its peak, the smaller of the two sides (swing_pos_v, swing_neg_v).
+puck-loop core_ota: gain, gm and linear swing of the amplifier
 .include ../cells/bias.spice
 .option rshunt=1e10
 

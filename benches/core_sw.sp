@@ -1,10 +1,4 @@
-puck-loop core_sw: on-resistance of the sampling switch at mid-rail
-* The switch block with set A's Cs bottom plates on the output (sA closed, every other switch
-* open) and the capacitor array behind it. The output is held at vcm (0.55 V) and 1 uA is drawn
-* from csAp through the closed gate, once in each direction, so that the drop gives the on-
-* resistance where it is largest, with both devices near threshold. A second pair of runs reads
-* the top-plate reset switch (tA) at vcmi's 0.65 V level.
-* Prints ron_kohm (sA at 0.55 V) and ron_top_kohm (tA at 0.65 V).
+puck-loop core_sw: on-resistance of the sampling switch
 
 * Every node 1 Tohm to ground, so that the nets behind open switches have a DC level
 .option rshunt=1e12

@@ -1,14 +1,4 @@
-decide: comparator H, time from stb rising to valid rising at 1 mV overdrive
-* Comparator H (thp/thn = refp/refn, sh = 0) with the clock of one cycle (285.7 ns): smp falls at
-* the cycle's start (the sample), stb falls 0.3 ns later (reset), rises 1.5 ns after smp (strobe)
-* and stays high; smp rises 12 ns after the edge (track). Two cycles per transient: the first
-* decides the opposite way with 30 mV overdrive (old state), the second is measured.
-* The H trip point is first found by bisection with that same history (prior decision low for
-* the +1 mV case, high for the -1 mV case), to 0.12 mV; then it is driven 1 mV beyond it.
-* Printed: decide_ns (+1 mV), decide_neg_ns (-1 mV), decide_max_ns (the larger), valid_low_ns (how
-* long valid is low in the measured cycle, from its fall after stb falls), iavg_ua and power_uw
-* (the cell's vdd current averaged over the measured cycle, +1 mV case; the charge drawn from
-* vcm and the references is not in it).
+puck-loop decide: comparator decision time at 1 mV overdrive
 
 .csparam vddc={vdd}
 Vdd vdd 0 {vdd}

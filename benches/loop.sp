@@ -1,17 +1,4 @@
-puck-loop loop: amplification-phase loop gain of the residue amplifier, differential and common mode
-* Loop gains by Tian's double injection (a 0 V series probe and a shunt current probe at each OTA
-* output, one copy of the circuit per injection): T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -va/vb under
-* series voltage injection, Ti = -ia/ib under shunt current injection (a: OTA side, b: load side).
-* The probes leave the operating point untouched and keep the loading of both sides.
-* Differential (inject +,-) and common mode (inject +,+), each with the CMFB refresh capacitors on
-* the outputs (phi1, clk high) and on vcm/vbcm (phi2, clk low); the lower margin of the two is printed.
-* Bench-only elements (not part of the IP): 1 MH inductors give the summing nodes their DC level
-* (vcmi), which the reset switch gives them in the converter; a 1 GH inductor from a behavioural
-* source gives cmc its switched-capacitor steady state, V(cmc) = vbcm + Vcm(out) - vcm. Both are open
-* circuits over the sweep (1 kHz - 1 GHz).
-* Prints pm_deg, ugf_mhz (differential), cmfb_pm_deg, cmfb_ugf_mhz (common mode), and the OTA's
-* a0_db, ota_ua (OTA supply current), bias_ua (bias cell with the bench current) and vcmi_v from an
-* open-loop copy, and gm_us (one input device) from a copy whose outputs are held at 0.55 V.
+puck-loop loop: loop gain of the amplification phase
 
 * Convergence aid for the operating point: every node 10 Gohm to ground, negligible beside the
 * outputs' ~0.2 Mohm and, above 10 kHz, beside the capacitive impedance of the floating nodes.

@@ -1,7 +1,4 @@
-* mdac_sweep: the MDAC (puck_mdac: ota, cmfb, bias, caparray, sw, clkgen) amplifies one DC input per
-* group of three cycles; the comparators are present as the bus load, their decisions replaced by the
-* bench's DAC code (stimuli.spice, written by benches/sweep.py). Residues are read at each sample
-* instant from the output.
+* mdac_sweep: MDAC residues over a DC sweep
 .include $HEADER
 .include $NETLIST
 .include $ROOT/cells/puck_mdac.spice

@@ -1,4 +1,4 @@
-puck-loop noise: residue noise of the amplification phase, a .noise estimate of the sampled noise
+puck-loop noise: residue noise of the amplification phase
 .include $HEADER
 .include $NETLIST
 

@@ -1,11 +1,4 @@
-offset: trip points of comparators H and L, normal and shifted, by bisection
-* Two comp instances: H (thp/thn = refp/refn, trip +Vref/4, shifted +3Vref/8) and
-* L (thp/thn = refn/refp, trip -Vref/4, shifted -Vref/8); both have shp/shn = refp/refn.
-* Each transient is one track / sample / strobe; a DC differential input is bisected per
-* comparator (11 halvings of 120 mV: 60 uV), first with sh = 0, then with sh = 1. The sources are
-* changed with alter only, so a mismatch sample stays the same over all runs.
-* Printed, in mV: trip_h_mv, trip_hs_mv, trip_l_mv, trip_ls_mv (signed differential trip points)
-* and offset_mv = trip_h_mv - 125, offset_l_mv = trip_l_mv + 125.
+puck-loop offset: comparator trip points by bisection
 
 .csparam vddc={vdd}
 Vdd vdd 0 {vdd}

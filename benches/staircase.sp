@@ -1,6 +1,4 @@
-* staircase: the whole converter (puck_core: every analog block as transistors and the sequencer's
-* stdcell netlist) converts an eight-level DC staircase; stimuli.spice (benches/conv.py) holds the
-* input levels, sh_req and the reset. Decisions, `first` and the residue are written for conv.py.
+* staircase: the whole converter on a DC staircase
 .include $HEADER
 .include $NETLIST
 .include $ROOT/cells/puck_mdac.spice

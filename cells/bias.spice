@@ -1,12 +1,4 @@
 * bias: mirror tree of the residue amplifier
-
-* Every branch is a scaled replica of one OTA half (same finger width and length as the ota cell's
-* unit fingers, 1.5 uA each), so each mirror device sees the drain voltage of its OTA counterpart:
-* an input-device replica (a stacked pair, as in the ota) with its gate at vcmi sits on each NMOS
-* current source as its cascode.
-* vcmi itself is an input-device replica diode on a resistor: vcmi = VGS1 + 0.15 V, so the OTA's
-* tail node stays near 0.15 V at every corner while VGS1 moves by +-0.1 V.
-* Currents: 2 (bench) + 9 (vbp) + 1.5 (vbpc) + 1.5 (vcmi) = 14 uA.
 .subckt bias ibias vbn vbp vbpc vbcm vcmi vdd vss
 * reference, the 2 uA drawn into ibias from outside: low-voltage cascoded diode; the tail unit's
 * drain sits at vcmi - VGS1, as in the ota

@@ -1,12 +1,4 @@
-* caparray — the two capacitor sets of the flip-around MDAC (set A and set B), each side Cs and Cf.
-* Every capacitor is 1 pF made of four 250 fF cap_cmim units in parallel, each unit its own
-* instance so that a mismatch run draws each unit apart (a common-centroid layout averages them).
-* Unit: 12.86 um square -> 165.4 um² x 1.5 fF/um² + 51.4 um x 0.04 fF/um = 250 fF.
-* Unit sigma 1 %/sqrt(165 um²) = 0.078 %; a 4-unit capacitor 0.039 %; sigma(Cs/Cf) 0.055 %,
-* inside the 0.06 % budget. PLUS (top plate, TopMetal1) is always the summing-node side tXp/tXn, so
-* the bottom plate's larger parasitic lands on the driven node (output, DAC or vin), not on the
-* summing node. vss is the substrate, for the dummy ring of the drawn array. Wire and plate-to-
-* substrate loads are estimated at the level above (puck_mdac), not here.
+* caparray: the two capacitor sets of the MDAC
 .subckt caparray tAp tAn csAp csAn cfAp cfAn tBp tBn csBp csBn cfBp cfBn vss
 * set A, p side
 XCsAp1 tAp csAp cap_cmim w=12.86u l=12.86u

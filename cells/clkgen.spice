@@ -1,7 +1,6 @@
 * clkgen: switch controls, comparator clocks and CMFB phases
 
-* Gate library (cg_*): L = 0.13 um unless stated; stacked devices are not upsized beyond what the
-* 50-100 ps edges into about 10 fF need.
+* gate library
 .subckt cg_inv a y vdd vss wn=0.3u wp=0.6u l=0.13u
 XMp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1
 XMn y a vss vss sg13_lv_nmos w={wn} l={l} ng=1

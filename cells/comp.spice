@@ -1,28 +1,4 @@
-* comp: AC-coupled StrongARM comparator with capacitive threshold injection, SR latch and valid.
-*
-* smp high (track): the latch-input gates gp/gn are held at vdd; the input plates ap/an follow
-* inp/inn; the threshold plates bp/bn and the shift plates cp/cn sit at vcm.
-* smp falling is the sample: gp/gn float first (s0), the input plates leave inp/inn (s1, two gates
-* later: bottom-plate sampling), then (e, one gate later) ap/an drop to vss, bp/bn go to thp/thn
-* and, only with sh = 1, cp/cn to shp/shn. The differential gate charge then nulls at
-*   inp - inn = (Cth/Cin)(thp - thn) + sh (Csh/Cin)(shp - shn),  Cth/Cin = 1/4, Csh/Cin = 1/8,
-* and gp - gn = (Cin/Ctot)(trip - (inp - inn)): q, high above the trip point, is the gn side's.
-* The input plates go to vss rather than vcm, and the gates are reset to vdd rather than vcm:
-* at ss (1.08 V, -20 C) a transmission gate at 0.55 V has both devices below threshold and the
-* plates did not settle before the strobe. The differential injection is the same; after the
-* sample the gates sit near vdd - (Cin/Ctot) 0.55 V (0.74 V at ss, 0.88 V at tt, 1.00 V at ff).
-* stb low: the StrongARM resets (pp, pn, x, y to vdd, tail off). stb high: it integrates and
-* regenerates; once decided no path conducts from vdd to vss, so it holds without static current.
-* q/qb come from a NOR SR latch that holds through the reset. valid is low while both StrongARM
-* outputs are high (reset, integration) and rises once exactly one is low and the SR latch's last
-* output to move has moved, so valid never announces an old state.
-* smpb is not used: the cell makes its own complements of smp, so that the order above is set by
-* local gates and not by the skew of two external edges.
-*
-* Units: one capacitor unit is cap_cmim 2.835 x 2.835 um = 12.06 + 0.45 (perimeter) = 12.5 fF.
-* Cin = 8 units (100 fF), Cth = 2 units (25 fF), Csh = 1 unit (12.5 fF), each unit its own
-* instance so that ratio mismatch is drawn per unit; PLUS (top plate) on the floating gate node.
-
+* comp: AC-coupled StrongARM comparator
 .subckt comp inp inn thp thn shp shn vcm sh smp smpb stb q qb valid vdd vss
 
 * ---- local timing from smp --------------------------------------------------------------

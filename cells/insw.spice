@@ -1,8 +1,4 @@
 * insw: vin sampling switch of set A
-
-* A wide transmission gate rather than a bootstrapped one: a bootstrapped gate rides at vdd + vin,
-* which forward-biases the drain junction of any PMOS whose bulk is at vdd. At ss (1.08 V, -20 C)
-* the NMOS carries the signal range; the PMOS matters only at the top of it.
 .subckt insw vinp vinn csAp csAn cfAp cfAn vA vAb vdd vss
 
 * gate drivers, two stages from each control

@@ -1,13 +1,4 @@
-* ota -- single-stage fully differential residue amplifier (puck-loop)
-* ports: inp inn outp outn cmc vbn vbp vbpc vdd vss ; outp = -A*(inp - inn)
-*
-* NMOS input pair whose drains are the outputs, cascoded PMOS current-source loads, NMOS tail in
-* two equal halves: one at vbn, one steered by the switched-capacitor CMFB through cmc (needs
-* cmc = vbcm for 19.5 + 19.5 uA). A0 = gm1*(ro1 || Rcascode_p) ~ gm1*ro1, ro1 that of the stacked input
-* device: no separately biased NMOS cascode, so each output can swing down to about one saturation
-* voltage above the tail node (about 0.15 V).
-* Every device is 13 fingers of the bias cell's 1.5 uA unit finger (same finger width and length),
-* so the bias cell's replicas set the currents and the node voltages of this cell.
+* ota: single-stage residue amplifier
 .subckt ota inp inn outp outn cmc vbn vbp vbpc vdd vss
 * input pair, 19.5 uA each: each input device is two stacked 13 x 1.7/0.75 um devices with a common
 * gate (drain-side XM1/XM2, source-side XM1S/XM2S), moderate inversion, gm 305 uS at ff

@@ -1,11 +1,5 @@
 # caparray: both capacitor sets, common centroid
 
-# Active units sit on an 8 x 4 grid inside a ring of dummy units. Each column holds the four
-# units of one top-plate net, Cs and Cf alternating, and a net's two columns mirror each other
-# about the centre line with the alternation flipped, so every capacitor has its centroid at the
-# array's centre and each top plate sees as much Cs as Cf plate edge beside it. Set A (outer and
-# inner column pairs) routes up, set B (the pairs between) down by the same wires mirrored.
-
 set unit 12.86
 set plate 14.06
 set pitch_x [expr {$plate + 3.0}]

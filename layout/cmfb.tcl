@@ -1,9 +1,5 @@
 # cmfb: switched-capacitor common-mode feedback
 
-# The eight transmission gates stand in one column each, NMOS below PMOS, p side on the left and
-# n side mirrored on the right. Each gate's two strips rise on Metal3 to a row of Metal4 buses,
-# one a net, above which the sense and refresh capacitors of each side sit mirrored.
-
 set pitch 1.6
 set y_nmos 0.0
 set y_pmos 3.2

@@ -1,12 +1,5 @@
 # ota: residue amplifier
 
-# Every device is drawn as single fingers of the kit's generator on one 2 um pitch, 26 active
-# fingers and a dummy at each end of a row. Rows from the bottom: tail halves, lower and upper
-# input devices, cascodes, loads. Each row interleaves its two devices ABBA; the lower input row
-# swaps A and B, so the stacks XM1 + XM1S and XM2 + XM2S share one centroid. Source and drain
-# strips drop onto Metal3 tracks over the row, and every net leaves on a Metal4 riser, p side on
-# the left and n side on the right.
-
 set pitch 2.0
 set fingers 26
 set pattern [string repeat ABBA 6]AB

@@ -1,10 +1,5 @@
 # sw: every switch of the MDAC
 
-# Each transmission gate stands in one column, NMOS below PMOS: set A on the left, the amplifier
-# reset and comparator bus switches in the middle, set B mirrored on the right. Both strips of a
-# column rise on Metal3 to the signal buses at the top; the NMOS gate drops to its control bus at
-# the bottom and the PMOS gate rises to its complement's bus above the PMOS row.
-
 set pitch 2.0
 set bus_step 0.65
 

@@ -1,17 +1,4 @@
-"""The 1.5-bit flip-around MDAC stage of puck-loop, as equations, and the code rebuild.
-
-Stage (architecture, section 1), all quantities differential, Vref = refp - refn:
-
-    Vres = [(Cs + Cf) Vin - Cs k Vref] / Cf * 1 / (1 + 1/(A beta)),   beta = Cf / (Cs + Cf + Cp)
-
-which for Cs = Cf is G (Vin - k Vref/2), G = 2 / (1 + 1/(A beta)).  Measured stages are described by
-
-    Vres = beta1 x + beta3 x^3 + eps k Vref/2 + c,   x = Vin - k Vref/2
-
-and rebuilt from the inverse model Vin - k Vref/2 = eta1 Vres + eta3 Vres^3, last decision first:
-
-    v <- k Vref/2 + eta1 v + eta3 v^3   (v from 0),   code = round(v / LSB) + 512, clipped to 0..1023.
-"""
+"""The 1.5-bit flip-around MDAC stage: equations, fits and code rebuild."""
 import numpy as np
 
 VREF = 0.5            # V, refp - refn

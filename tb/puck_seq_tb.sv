@@ -1,14 +1,4 @@
-// Self-checking bench of puck_seq against the cycle table tb/puck_seq_table.txt.
-//
-// Each table row is one half period of clk. A quarter period into the half the bench applies
-// the row's rst_n and sh_req; 1 ns before the edge that ends the half it compares ph, in_sel,
-// sh and first with the row (4-state compare, so x or z fails), so every output is checked at
-// both clock edges. rst_n is also pulled low before the first edge and the outputs are checked
-// for known values 1 ns later. Ends with "N passed, M failed"; any failure prints a FAIL line
-// and exits non-zero. Runs on the RTL or on the gate-level netlist (same module name).
-//
-//   iverilog -g2012 -o build/tb/puck_seq_tb tb/puck_seq_tb.sv rtl/puck_seq.sv
-//   vvp -N build/tb/puck_seq_tb +table=tb/puck_seq_table.txt
+// Self-checking testbench of puck_seq
 `timescale 1ns / 10ps
 
 module puck_seq_tb;

@@ -1,4 +1,4 @@
-"""Memory bench: gap crossings, held-voltage readings and the memory figures."""
+"""Tests of the memory bench's readings and figures."""
 import numpy as np
 import pytest
 

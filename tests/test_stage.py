@@ -1,4 +1,4 @@
-"""Short tests of the stage equations, the fit and the code rebuild (model/stage.py)."""
+"""Tests of the stage equations, the fit and the code rebuild."""
 import numpy as np
 import pytest
 

@@ -18,10 +18,16 @@ One conversion is 14 cycles of `clk` (3.5 MHz, 285.7 ns). Cycle k starts at a ri
 - `in_sel` changes at the falling edge: high from the falling edge of cycle 13 to the falling edge of
   cycle 0.
 - `sh` changes at the falling edge: high from the falling edge of cycle 0 to the falling edge of
-  cycle 1 when the conversion was asked to be shifted (`sh_req`), so it applies to D1 only.
+  cycle 1 when `sh_req` is high at the falling edge of cycle 0. `sh_req` is sampled at that edge
+  only, once a conversion, so `sh` applies to D1 only.
 - `first` changes at the rising edge: high throughout cycle 1, the cycle in which `dh`/`dl` settle to
   and hold D1. A consumer captures `dh`, `dl` at the falling `clk` edge: at the falling edge of cycle
   k (k ≥ 1) they hold D(k); at the falling edge of cycle 0 they hold D14 of the conversion before.
+
+Every output of `puck_seq` comes straight from a flip-flop, so none glitches. While `rst_n` is low
+(an asynchronous reset) the sequencer sits in the second half of cycle 13 with `ph` = 1,
+`in_sel` = 1, `sh` = 0 and `first` = 0. The first rising `clk` edge after `rst_n` rises starts
+cycle 0 of a whole conversion, and `clkgen` holds the amplifier reset until then.
 
 ## One cycle, from its rising edge
 
