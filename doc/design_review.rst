@@ -187,10 +187,10 @@ Review of the first cut
      - high
      - NMOS gate decoupling on the references, stdcell drivers on the bench's logic inputs, a
        clock wire load, a 1 TOhm shunt on every node, gear with a 0.5 ns step cap and KLU for the
-       sweep, staircase and start-up decks (0.25 ns for the one staircase run at ss that stops at
-       0.5 ns); power over one conversion, start-up to 6 us, the staircase in four parallel runs
-       that stop together when one fails; one MDAC sweep a corner shared by the gain, model and
-       conv benches; twelve signoff slots (doc/design-notes.md).
+       sweep, staircase and start-up decks; power over one conversion, start-up to 6 us, the
+       staircase in parallel runs that stop together when one fails; twelve signoff slots
+       (doc/design-notes.md). The finer step for one staircase run and the sweep shared by the
+       gain, model and conv benches were replaced (E3, E1).
      - ``make check`` prints the run's wall time and summed CPU; ``make cpu`` tabulates each
        bench and corner.
    * - D6
@@ -207,7 +207,7 @@ Review of the first cut
    * - D8
      - Code and documents did not follow the specification's style.
      - low
-     - Files brought to it as they are touched.
+     - Files brought to it as they are touched, and throughout by E6.
      - Reading a few files of each kind.
 
 Review of the revised plan
@@ -226,6 +226,7 @@ Review of the revised plan
      - A 240 CPU-minute budget can't hold the staircase.
      - high
      - 45 minutes on 8 cores, 360 CPU-minutes, 30 minutes a run; the staircase in parallel runs.
+       Replaced by the budget of E3 and W1.
      - ``make check`` prints wall time and summed CPU.
    * - V2
      - A memory of 2e-4 on residue samples can't be met at ss by switch sizing.
@@ -242,3 +243,122 @@ Review of the revised plan
      - high
      - Reset τ ≤ gap/5 at ss.
      - D1's run, cycles 1 and 2 compared.
+
+Review of the landed calibration and core
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, result
+   * - E1
+     - Benches shared results through a cache. The first of gain, model and conv to reach the MDAC
+       sweep at a corner ran it for the others, so gain's figures came from another bench's run, and
+       a sweep that failed in the model bench left gain waiting up to 60 minutes.
+     - medium
+     - Benches share no results and write no cache, and ``benches/shared.py`` is removed. The gain,
+       model and conv benches each run their own MDAC sweep.
+     - Each bench's log folder holds its own ngspice runs, and the repository holds no cache. To be
+       shown by the next whole run.
+   * - E2
+     - ``benches/crossings.py`` and its tests ran ``signoff sim`` for each bench and corner, parsed
+       its summary lines and judged each row against the limits, which is the sign-off command's
+       work.
+     - medium
+     - The crossings are the configuration ``benches/crossings.toml`` outside ``signoff/``, with
+       the four crossing corners and each block's shortest bench, run by ``make crossings`` with
+       ``signoff run``. ``doc/crossings.md`` is generated from signoff's table.
+       ``benches/crossings.py`` and its tests are removed.
+     - ``make crossings`` runs ``signoff run`` alone on that configuration.
+   * - E3
+     - CI can't land on a 2-core machine. The clean-clone run of 051bc5b took 400 CPU-minutes (72
+       minutes on 8 cores), about 200 minutes on 2 cores against CI's 120. ``FINE_STEP_RUNS`` ran
+       the one ss staircase run that stopped at 0.5 ns at 0.25 ns, so a stop that moved to another
+       run would fail the bench. The startup crossing at ss_hv still stops.
+     - high
+     - One solver setting for every run of a deck, the stops mended at their cause and the step
+       cap raised. ``FINE_STEP_RUNS`` is removed. The budget is at most 200 CPU-minutes and 40
+       minutes on 8 cores.
+     - ``make check`` prints the wall time and summed CPU of the clean-clone run against 200
+       CPU-minutes and 40 minutes on 8 cores. The open item ``ci-time`` stands in
+       ``signoff/pending`` while the 30-minute aim is missed.
+   * - E4
+     - The start-up estimate depends on the calibration input's shape. A −6 dBFS sine offset by
+       100 mV moves η1 by +0.22 % (0.8 dB lost), and other shapes leave 54.7 to 55.7 dB at the ff
+       stage, below the 56 dB row.
+     - high
+     - The estimator models the density across each window, and an input it can't estimate keeps
+       ``cal_done`` low. This belongs to the start-up calibration work, which has not landed.
+     - Not built. It stands in ``signoff/pending`` as ``calibration-input``, to be shown by a model
+       bench figure over a family of calibration inputs at every corner.
+   * - E5
+     - η3 is held to 0..0.00488, not estimated. The ff fit gives η3 ≈ 0.012, and a stage
+       compressing 1 % at a 0.35 V residue loses about 2 dB of SNDR and 11 dB of SFDR against its
+       true coefficients.
+     - medium
+     - η3 is estimated from the two states' large residues, with a bound that covers every corner.
+       This belongs to the start-up calibration work, which has not landed.
+     - Not built. It stands in ``signoff/pending`` as ``estimator-eta3``, to be shown by estimator
+       tests on such a stage.
+   * - E6
+     - The design notes (51 kB of narrative) and several files had outgrown the specification's
+       style. Some cells, decks and RTL opened with 15 to 24 lines of summary, and
+       ``cells/ota.spice`` listed its ports.
+     - low
+     - Each design failure is a short note with its cause, fix and run. Source files open with a
+       title only. Block operation, stage equations and layout arrangement are in
+       ``doc/blocks.md``, testbench set-ups and printed figures in ``doc/benches.md``, and the
+       sequencer's reset state in ``doc/phases.md``.
+     - Reading the files at the next review.
+
+Review of the revised plan (section 10)
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, result
+   * - W1
+     - The CPU split summed to 210 against its cap of 200, and at 1.2 CPU-minutes a simulated us
+       the staircase alone needed about 148.
+     - high
+     - The budget is set from the simulated microseconds of each bench times a measured cost.
+     - ``make check`` prints the summed CPU of the clean-clone run, and the design notes give each
+       bench's CPU a corner.
+   * - W2
+     - A crossings configuration in ``signoff/`` would run on every landing, adding about 50
+       CPU-minutes, and a listed crossing miss would block every release.
+     - medium
+     - The crossings configuration lives outside ``signoff/`` and ``make crossings`` names it.
+     - ``.ci/run`` runs the configurations in ``signoff/`` only.
+   * - W3
+     - Tracking stalls through a quiet spell and resumes far off, about 7 dB lost when a full-scale
+       signal returns.
+     - high
+     - A quiet spell in the tracking run, and a larger loop fraction after a run of dropped blocks.
+       This belongs to the tracking work, which has not landed.
+     - Not built. It stands in ``signoff/pending`` as ``tracking``.
+   * - W4
+     - Tracking gated on counts alone would accept a steady tone whose peak sits on the shifted H
+       point, and η1 would settle 0.8 to 0.9 % off (about 6 dB lost).
+     - high
+     - Each tracking block passes the start-up shape tests or is dropped, and each update is
+       limited to a small step. This belongs to the tracking work, which has not landed.
+     - Not built. It stands in ``signoff/pending`` as ``tracking``.
+   * - W5
+     - η3 within ±20 % at 2^17 conversions would pass on about half of the seeds, because it
+       scatters about 30 % rms there.
+     - medium
+     - The SNDR within 0.5 dB is judged at 2^17, η3 within ±20 % at 2^20, and the scatter at 2^17
+       is printed. This belongs to the start-up calibration work, which has not landed.
+     - Not built. It stands in ``signoff/pending`` as ``estimator-eta3``.
