@@ -1,3 +1,0 @@
-include = "crossings_limits.toml"
-[[corner]
-name = "x"
