@@ -53,14 +53,14 @@ layout-png: layout
 	$(MAKE) -C layout png
 
 # --- sign-off: every configuration in signoff/, whole; wall time and CPU summed over its runs ---
-# Twelve slots on the 8 cores: the gain benches hold theirs while they wait for the model bench's
-# sweep, and with eight the conv bench, the longest, started 22 minutes into the run.
+# Eight slots: the conv bench's three ngspice runs start at once, and more runs than cores add
+# CPU time without shortening the run.
 signoff:
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; \
 	  /usr/bin/time -f "== $$c: wall %e s, CPU %U s user + %S s system, summed over its runs" \
-	    $(SIGNOFF) run $$c -j 12; done
+	    $(SIGNOFF) run $$c -j 8; done
 
 cpu:
 	$(PYTHON) -m benches.cpu build/signoff/puck/spec

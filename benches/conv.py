@@ -1,11 +1,12 @@
 """conv bench: the whole converter on transistors converts an eight-level DC staircase at the corner.
 
-1. The MDAC's large-signal sweep at the same corner (benches/sweep.py, as in the model bench)
-   gives the stage model: each set's gain and offsets, the cubic and DAC terms, the memory and
+1. The MDAC's large-signal sweep, run by this bench at the corner (benches/sweep.py), gives the
+   stage model: each set's gain and offsets, the cubic and DAC terms, the memory and
    cycle-1 terms (model/stage.py, fit_sweep), and from it the coefficients eta1, eta3.
-2. puck_core converts the staircase in four runs of two levels, the second of each with D1
-   shifted and across the range from the first (design review R2). Decisions are read from dh/dl at each falling clk edge
-   (doc/phases.md), aligned by `first`; residues from the output at each sample instant.
+2. puck_core converts the staircase in two runs of four levels, every second level with D1
+   shifted and each level across the range from the one before (design review R2). Decisions
+   are read from dh/dl at each falling clk edge (doc/phases.md), aligned by `first`; residues
+   from the output at each sample instant.
 3. Codes are rebuilt with eta1, eta3 and compared with the ideal codes (max_err_lsb), with the
    stage model's codes for the same inputs (code_err_lsb), and each cycle's residue with the stage
    model fed the transistors' own input, decision and previous charges for that cycle
@@ -17,22 +18,17 @@ from benches import sim, sweep
 from model import stage
 
 T = sim.T_CLK
-# Eight input codes (code centres) in four runs of two, run side by side; the second level of
-# each run jumps across the range from the first (design review R2), and every run holds one
-# level with D1 shifted. The shifted levels sit where the shifted decision points move D1.
-RUNS = [[(62, False), (962, True)], [(819, False), (205, True)],
-        [(338, False), (686, True)], [(573, False), (461, True)]]
+# Eight input codes (code centres) in two runs of four, run side by side. Each level lies on the
+# other side of mid-scale from the one before (design review R2), and every second level has D1
+# shifted. The shifted levels sit where the shifted decision points move D1.
+RUNS = [[(62, False), (962, True), (338, False), (686, True)],
+        [(819, False), (205, True), (573, False), (461, True)]]
 LEVELS = [level for run in RUNS for level in run]
 # rst_n rises at a falling edge 3.0 us after the supply ramp, past the output common mode's
 # start-up (2.43 us at ff); the first level converted before it read 3 mV off the model at ff.
 RESET_CYCLES = 10.5
 FIRST_CYCLE0 = 11           # the rising edge that starts the first level's conversion
 NCYC = stage.N_DECISIONS    # cycles per conversion
-STEP = "0.5n"                # staircase step cap (KLU)
-# the run that stops at 0.5 ns with the present cells (ss, levels 819 and 205: timestep too
-# small at 7.286 us, refn) runs at 0.25 ns; any other stop fails the bench
-FINE_STEP = "0.25n"
-FINE_STEP_RUNS = {("ss", "stair1")}
 
 
 def level_volts(code):
@@ -48,14 +44,13 @@ def stimuli(vdd, levels):
     for c, (code, shifted) in enumerate(convs):
         t = t_conv[c] - (NCYC / 2) * T if c else 2 * sim.RAMP   # inputs and sh_req: mid-conversion
         v = level_volts(code)
-        vinp += [(t, vinp[-1][1]), (t + sim.EDGE, 0.55 + v / 2)]
-        vinn += [(t, vinn[-1][1]), (t + sim.EDGE, 0.55 - v / 2)]
-        sh += [(t, sh[-1][1]), (t + sim.EDGE, vdd if shifted else 0.0)]
+        vinp += sim.edge(t, vinp[-1][1], 0.55 + v / 2)
+        vinn += sim.edge(t, vinn[-1][1], 0.55 - v / 2)
+        sh += sim.edge(t, sh[-1][1], vdd if shifted else 0.0)
     fix = sim.dedupe
     t_rst = RESET_CYCLES * T
-    lines = [
-        f"Vclk clk_s 0 pulse(0 {vdd} {T} {sim.EDGE} {sim.EDGE} {T / 2 - sim.EDGE} {T})",
-        f"Vrst rst_s 0 pwl(0 0 {t_rst:.6e} 0 {t_rst + sim.EDGE:.6e} {vdd})",
+    lines = sim.clock(T) + [
+        f"Vrst rst_s 0 pwl({sim.pwl([(0.0, 0.0)] + sim.edge(t_rst, 0.0, vdd))})",
         f"Vsh sh_s 0 pwl({sim.pwl(fix(sh))})",
         f"Vinp vinp_s 0 pwl({sim.pwl(fix(vinp))})",
         f"Vinn vinn_s 0 pwl({sim.pwl(fix(vinn))})",
@@ -117,9 +112,7 @@ def run_staircase(vdd, levels, folder, stop=None):
     out = sim.Path(sim.env("SIGNOFF_DIR")) / folder
     out.mkdir(exist_ok=True)
     (out / "stimuli.spice").write_text(text)
-    step = FINE_STEP if (sim.corner()[0], folder) in FINE_STEP_RUNS else STEP
-    deck = sim.write_deck("staircase.sp", f"{folder}/staircase.sp",
-                          {"TSTOP": f"{tstop:.6e}", "TSTEP": step})
+    deck = sim.write_deck("staircase.sp", f"{folder}/staircase.sp", {"TSTOP": f"{tstop:.6e}"})
     sim.run(deck, stop=stop)
     return convs, t_conv, deck
 
@@ -200,6 +193,11 @@ def analyse(fits, stairs, vdd):
 
 def main():
     name, vdd = sim.corner()
+
+    # Run the whole sweep. Every fitted term is determined from three groups on, but the tt sweep
+    # refitted on its first five or six groups moves the vin memory from 3.0e-4 to -1.7e-4 and
+    # 4.7e-5, and the cycle-1 gain from 5.3e-4 to 8.6e-4 and 4.7e-4. The warm-up lets the bias
+    # settle and gives the first group its held charges.
     jobs = [lambda stop: sweep.run_sweep(sweep.GROUPS, "sweep", stop)]
     jobs += [lambda stop, lv=lv, i=i: run_staircase(vdd, lv, f"stair{i}", stop)
              for i, lv in enumerate(RUNS)]

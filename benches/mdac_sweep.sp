@@ -38,10 +38,9 @@ XcmpL cbp cbn refn refp refp refn vcm 0 smp smpb stb ql qlb vlx vdd 0 comp
 * supplies and references ramp in 100 ns, so the run starts from the trivial all-zero point (the
 * operating point of clkgen at ss does not solve); bias and common mode settle within the first
 * 22 cycles (the startup bench shows a slower 1 us ramp).
-* step cap 0.5 ns; KLU, because the ff sweep stopped 6 ns after a rising edge (10.006 us, node
-* in_b, where the DAC switches close) with the default solver
-.options klu
-.tran 0.5n {TSTOP}
+* one setting for every run: step cap 2 ns, KLU, trtol 20 (benches/clock.spice sets the edges' time points)
+.options klu trtol=20
+.tran 2n {TSTOP}
 .control
 set num_threads=1
 run

@@ -49,18 +49,9 @@ def stimuli(cycles, vdd):
         if sched[c][1]:
             t = max((c - 0.5) * T, 2 * sim.RAMP)
             vin = sched[c][3]
-            vinp += [(t, vinp[-1][1]), (t + sim.EDGE, 0.55 + vin / 2)]
-            vinn += [(t, vinn[-1][1]), (t + sim.EDGE, 0.55 - vin / 2)]
-    # Breakpoints every 1 ns from 2 to 14 ns after each rising edge. They were added when the
-    # deck had a 2 ns cap, with which runs at ss stopped at the gap's RC crossing; under today's
-    # 0.5 ns cap they only add time points.
-    grid = [(0.0, 0.0)]
-    for c in range(1, len(sched)):
-        grid += [(c * T + k * 1e-9, float(k % 2)) for k in range(2, 15)]
-    lines = sweep.mdac_sources(ph, in_sel_pts, dh, dl, vinp, vinn, vdd) + [
-        f"Vgrid grid 0 pwl({sim.pwl(grid)})",
-        "Rgrid grid 0 1meg",
-    ]
+            vinp += sim.edge(t, vinp[-1][1], 0.55 + vin / 2)
+            vinn += sim.edge(t, vinn[-1][1], 0.55 - vin / 2)
+    lines = sweep.mdac_sources(ph, in_sel_pts, dh, dl, vinp, vinn, vdd)
     return sim.source_text(lines)
 
 

@@ -45,7 +45,9 @@ XcmpL cbp cbn refn refp refp refn vcm 0 smp smpb stb ql qlb vlx vdd 0 comp
 + v(xmdac.tbp) v(xmdac.tbn) v(xmdac.csbp) v(xmdac.csbn) v(xmdac.cfbp) v(xmdac.cfbn)
 + v(xmdac.ta) v(xmdac.tb)
 
-.tran 0.5n {TSTOP}
+* one setting for every run: step cap 2 ns, KLU, trtol 20 (benches/clock.spice sets the edges' time points)
+.options klu trtol=20
+.tran 2n {TSTOP}
 .control
 run
 let outd = v(outp) - v(outn)

@@ -17,9 +17,11 @@ Rinp vinp_s vinp 100
 Rinn vinn_s vinn 100
 Ibias vdd ibias pwl(0 0 100n 2u)
 Rbias vdd ibias 10meg
-Vclk clk_s 0 pulse(0 {vdd} {tclk} 1n 1n {tclk/2-1n} {tclk})
+.param tfirst={tclk}
+.include $ROOT/benches/clock.spice
 Rclk clk_s clk_b 50
-Vrst rst_s 0 pwl(0 0 {7.5*tclk} 0 {7.5*tclk+1n} {vdd})
+Vrst rst_s 0 pwl(0 0 {7.5*tclk} 0 {7.5*tclk+0.25n} {0.25*vdd} {7.5*tclk+0.5n} {0.5*vdd}
++ {7.5*tclk+0.75n} {0.75*vdd} {7.5*tclk+1n} {vdd})
 Rrst rst_s rst_b 50
 Vsh sh_s 0 0
 Rsh sh_s sh_b 50
@@ -37,8 +39,9 @@ Cfirst first 0 5f
 * supplies and references ramp in 100 ns, so the run starts from the trivial all-zero point (the
 * operating point of clkgen at ss does not solve); bias and common mode settle within the first
 * 22 cycles (the startup bench shows a slower 1 us ramp).
-* step cap 0.5 ns
-.tran 0.5n {22*tclk+2n}
+* one setting for every run: step cap 2 ns, KLU, trtol 20 (benches/clock.spice sets the edges' time points)
+.options klu trtol=20
+.tran 2n {22*tclk+2n}
 .control
 set num_threads=1
 run

@@ -17,6 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 T_CLK = 1 / 3.5e6          # s, one cycle
 EDGE = 1e-9                # s, bench source edges
+PIECES = 4                 # straight pieces an edge; each corner is a time point
 RAMP = 100e-9              # s, supplies, references and every bench source rise together from 0
 
 
@@ -147,7 +148,23 @@ def pwl(points):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
-def digital(levels, vdd, t0=0.0, period=T_CLK, delay=0.0, edge=EDGE, start=None, ramp=RAMP):
+def edge(t, start, end, width=EDGE):
+    """PWL points of a straight edge from start to end beginning at t, in PIECES pieces.
+
+    ngspice puts a time point at every corner of a PWL source and limits the step after it, so
+    the buffers that the edge drives switch within small steps.
+    """
+    return [(t + k * width / PIECES, start + k * (end - start) / PIECES) for k in range(PIECES + 1)]
+
+
+def clock(first, period=T_CLK):
+    """Source lines of the bench clock (benches/clock.spice) with its first rising edge at first."""
+    return [f".param tclk={period:.9e} tfirst={first:.9e}",
+            f".include {ROOT}/benches/clock.spice"]
+
+
+def digital(levels, vdd, t0=0.0, period=T_CLK, delay=0.0, edge_width=EDGE, start=None,
+            ramp=RAMP):
     """PWL of a logic signal that takes levels[i] (0/1) from t0 + i*period + delay, with real edges.
 
     It starts at 0 V and reaches its first level at t = ramp, with the supply; no edge may fall
@@ -159,9 +176,7 @@ def digital(levels, vdd, t0=0.0, period=T_CLK, delay=0.0, edge=EDGE, start=None,
         if lvl != prev:
             if t0 + i * period + delay <= ramp:
                 raise ValueError("a logic edge falls inside the supply ramp")
-            ts = t0 + i * period + delay
-            pts.append((ts, prev * vdd))
-            pts.append((ts + edge, lvl * vdd))
+            pts += edge(t0 + i * period + delay, prev * vdd, lvl * vdd, edge_width)
             prev = lvl
     return pwl(pts)
 

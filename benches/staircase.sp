@@ -35,11 +35,9 @@ Cfirst first 0 5f
 * supplies and references ramp in 100 ns, so the run starts from the trivial all-zero point (the
 * operating point of clkgen at ss does not solve); bias and common mode settle within the first
 * 22 cycles (the startup bench shows a slower 1 us ramp).
-* step cap 0.5 ns with KLU (0.25 ns for the one run that stops at 0.5 ns, benches/conv.py): with
-* the default solver two runs stopped at 0.5 ns (a clock edge, refn, refp), and 0.25 ns costs twice
-* the time
-.options klu
-.tran {TSTEP} {TSTOP}
+* one setting for every run: step cap 2 ns, KLU, trtol 20 (benches/clock.spice sets the edges' time points)
+.options klu trtol=20
+.tran 2n {TSTOP}
 .control
 set num_threads=1
 run

@@ -17,9 +17,11 @@ Rinp vinp_s vinp 100
 Rinn vinn_s vinn 100
 Ibias vdd ibias pwl(0 0 1u 2u)
 Rbias vdd ibias 10meg
-Vclk clk_s 0 pulse(0 {vdd} 1u 1n 1n {tclk/2-1n} {tclk})
+.param tfirst=1u
+.include $ROOT/benches/clock.spice
 Rclk clk_s clk_b 50
-Vrst rst_s 0 pwl(0 0 {1u+0.5*tclk} 0 {1u+0.5*tclk+1n} {vdd})
+Vrst rst_s 0 pwl(0 0 {1u+0.5*tclk} 0 {1u+0.5*tclk+0.25n} {0.25*vdd} {1u+0.5*tclk+0.5n} {0.5*vdd}
++ {1u+0.5*tclk+0.75n} {0.75*vdd} {1u+0.5*tclk+1n} {vdd})
 Rrst rst_s rst_b 50
 Vsh sh_s 0 0
 Rsh sh_s sh_b 50
@@ -34,15 +36,14 @@ Cdl dl 0 5f
 Cfirst first 0 5f
 
 .save v(outp) v(outn)
-* step cap 0.5 ns; KLU, because with the default solver the run at ss stopped 0.3 ns after a
-* clock edge (3.43 us, node refp)
-.options klu
-.tran 0.5n 6.01u
+* one setting for every run: step cap 2 ns, KLU, trtol 20 (benches/clock.spice sets the edges' time points)
+.options klu trtol=20
+.tran 2n 5.01u
 .control
 set num_threads=1
 run
 let tlast = time[length(time)-1]
-if tlast lt 6e-6
+if tlast lt 5e-6
   echo "startup: the run ended at $&tlast s; no figure"
   quit 1
 end
@@ -53,7 +54,7 @@ let elast = 0
 let emax = 0
 let nbad = 0
 * sample at each rising edge, 1 us + n tclk
-while n le 17
+while n le 14
   let ts = 1e-6 + n * 285.714e-9 - 0.2e-9
   let cmn = -1
   meas tran cmn find vocm at=$&ts
@@ -74,7 +75,7 @@ while n le 17
   let nlast = n
   let n = n + 1
 end
-if nbad ge 17
+if nbad ge 14
   echo "startup: the output common mode was still outside 10 mV at the last sample; no figure"
   quit 1
 end

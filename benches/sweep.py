@@ -1,7 +1,7 @@
 """MDAC large-signal sweep and its fit."""
 import numpy as np
 
-from benches import shared, sim
+from benches import sim
 from model import stage
 
 T = sim.T_CLK
@@ -59,9 +59,8 @@ def mdac_sources(ph, in_sel_pts, dh, dl, vinp, vinn, vdd, period=T):
     vpts = [(0.0, 0.0), (sim.RAMP, vdd)]
     for c in range(1, len(ph)):
         t = c * period
-        vpts += [(t + 0.5e-9, vdd), (t + 1.5e-9, 0.0), (t + 3.5e-9, 0.0), (t + 4.5e-9, vdd)]
-    return [
-        f"Vclk clk_s 0 pulse(0 {vdd} {period} {sim.EDGE} {sim.EDGE} {period / 2 - sim.EDGE} {period})",
+        vpts += sim.edge(t + 0.5e-9, vdd, 0.0) + sim.edge(t + 3.5e-9, 0.0, vdd)
+    return sim.clock(period, period) + [
         f"Vph ph_s 0 pwl({sim.digital(ph, vdd, period=period, delay=0.3e-9)})",
         "Rph ph_s ph_b 50",
         f"Vin in_s 0 pwl({in_sel_pts})",
@@ -104,8 +103,8 @@ def stimuli(groups, vdd, period=T):
     for g, (vin, _) in enumerate(allg):
         # change in the middle of the cycle before, while set A amplifies
         t = max((first[g] - 0.5) * period, 2 * sim.RAMP)
-        vinp += [(t, vinp[-1][1]), (t + sim.EDGE, 0.55 + vin / 2)]
-        vinn += [(t, vinn[-1][1]), (t + sim.EDGE, 0.55 - vin / 2)]
+        vinp += sim.edge(t, vinp[-1][1], 0.55 + vin / 2)
+        vinn += sim.edge(t, vinn[-1][1], 0.55 - vin / 2)
     lines = mdac_sources(ph, in_sel_pts, dh, dl, vinp, vinn, vdd, period)
     tstop = ncyc * period + 2e-9
     return sim.source_text(lines), tstop, allg
@@ -159,8 +158,7 @@ def run_sweep(ngroups=GROUPS, folder=".", stop=None, period=T):
 
     Each set's fit holds beta1, beta3, eps and c (model/stage.py, fit_sweep), and the memory,
     cycle-1 and residual keys described there. period: the clock period (design review R8 runs
-    the sweep with it doubled). A bench that finds the same sweep run by another bench at this
-    corner reads that run (benches/shared.py).
+    the sweep with it doubled).
     """
     name, vdd = sim.corner()
     groups = plan(ngroups)
@@ -169,7 +167,7 @@ def run_sweep(ngroups=GROUPS, folder=".", stop=None, period=T):
     out.mkdir(exist_ok=True)
     (out / "stimuli.spice").write_text(text)
     deck = sim.write_deck("mdac_sweep.sp", f"{folder}/mdac_sweep.sp", {"TSTOP": f"{tstop:.6e}"})
-    shared.run(deck, ["sweep.dat"], stop)     # the gain, model and conv benches share it
+    sim.run(deck, stop=stop)
     wave = sim.read_wrdata(deck.parent / "sweep.dat", ["outd", "outc"])
     return fit(allg, wave, period)
 

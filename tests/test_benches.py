@@ -42,11 +42,26 @@ def test_digital_edges_at_the_right_times():
     vals = [float(v) for v in pts.split()]
     pairs = list(zip(vals[0::2], vals[1::2]))
     assert pairs[:2] == [(0.0, 0.0), (sim.RAMP, 0.0)]
-    # rises in the second period (t = 1 us + 0.3 ns), falls in the fourth
-    assert pairs[2] == pytest.approx((1e-6 + 0.3e-9, 0.0))
-    assert pairs[3] == pytest.approx((1e-6 + 1.3e-9, 1.2))
-    assert pairs[4] == pytest.approx((3e-6 + 0.3e-9, 1.2))
-    assert pairs[5] == pytest.approx((3e-6 + 1.3e-9, 0.0))
+    # rises in the second period (t = 1 us + 0.3 ns), falls in the fourth, in four pieces each
+    rise = [(1e-6 + 0.3e-9 + k * 0.25e-9, 0.3 * k) for k in range(5)]
+    fall = [(3e-6 + 0.3e-9 + k * 0.25e-9, 1.2 - 0.3 * k) for k in range(5)]
+    assert np.array(pairs[2:]) == pytest.approx(np.array(rise + fall))
+
+
+def test_edge_is_straight_in_four_pieces():
+    pts = sim.edge(2e-6, 0.55, 0.35)
+    assert np.array(pts) == pytest.approx(np.array([(2e-6, 0.55), (2.00025e-6, 0.5),
+                                                    (2.0005e-6, 0.45), (2.00075e-6, 0.4),
+                                                    (2.001e-6, 0.35)]))
+    assert sim.edge(0.0, 0.0, 1.0, width=2e-9)[-1] == pytest.approx((2e-9, 1.0))
+
+
+def test_clock_names_its_period_and_first_edge():
+    lines = sim.clock(11 * T)
+    assert lines[0] == f".param tclk={T:.9e} tfirst={11 * T:.9e}"
+    assert lines[1] == f".include {sim.ROOT}/benches/clock.spice"
+    text = (sim.ROOT / "benches" / "clock.spice").read_text()
+    assert "r=0 td={tfirst}" in text and "{tclk/2+14n} 0 {tclk} 0)" in text
 
 
 def test_digital_starts_at_zero_and_follows_the_ramp():
@@ -284,14 +299,14 @@ def test_model_residues_refuse_a_short_record():
 
 def staircase_runner(tmp_path, monkeypatch, outcomes, corner="tt"):
     """conv.run_staircase with ngspice replaced: each call takes the next outcome (None or an
-    error message) and the decks' step caps are recorded."""
+    error message), and the entries filled into each deck are recorded."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
     monkeypatch.setenv("SIGNOFF_VDD", "1.08" if corner == "ss" else "1.2")
-    steps = []
+    filled = []
 
     def write_deck(template, name, extra=None):
-        steps.append(extra["TSTEP"])
+        filled.append(sorted(extra))
         path = tmp_path / name
         path.write_text("* deck\n")
         return path
@@ -303,21 +318,79 @@ def staircase_runner(tmp_path, monkeypatch, outcomes, corner="tt"):
 
     monkeypatch.setattr(sim, "write_deck", write_deck)
     monkeypatch.setattr(sim, "run", run)
-    return steps
+    return filled
 
 
-def test_the_run_that_stops_at_the_coarse_step_runs_at_the_fine_one(tmp_path, monkeypatch):
-    steps = staircase_runner(tmp_path, monkeypatch, [None, None], corner="ss")
-    conv.run_staircase(1.08, conv.RUNS[1], "stair1")
-    conv.run_staircase(1.08, conv.RUNS[0], "stair0")
-    assert steps == ["0.25n", "0.5n"]
-    steps = staircase_runner(tmp_path, monkeypatch, [None], corner="tt")
-    conv.run_staircase(1.2, conv.RUNS[1], "stair1")
-    assert steps == ["0.5n"]
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_every_staircase_run_takes_the_decks_one_setting(tmp_path, monkeypatch, corner):
+    filled = staircase_runner(tmp_path, monkeypatch, [None] * len(conv.RUNS), corner)
+    for i in reversed(range(len(conv.RUNS))):
+        conv.run_staircase(1.2, conv.RUNS[i], f"stair{i}")
+    assert filled == [["TSTOP"]] * len(conv.RUNS)
+    deck = (sim.ROOT / "benches" / "staircase.sp").read_text()
+    assert ".tran 2n {TSTOP}" in deck and "{TSTEP}" not in deck
 
 
 def test_a_stopped_staircase_fails_the_bench(tmp_path, monkeypatch):
-    steps = staircase_runner(tmp_path, monkeypatch, ["Timestep too small"])
+    filled = staircase_runner(tmp_path, monkeypatch, ["Timestep too small"])
     with pytest.raises(sim.SimError):
         conv.run_staircase(1.2, conv.RUNS[0], "stair0")
-    assert steps == ["0.5n"]
+    assert filled == [["TSTOP"]]
+
+
+def test_staircase_levels_alternate_across_mid_scale_and_shift():
+    assert len(conv.RUNS) == 2 and all(len(run) == 4 for run in conv.RUNS)
+    assert sorted(code for code, _ in conv.LEVELS) == [62, 205, 338, 461, 573, 686, 819, 962]
+    for run in conv.RUNS:
+        assert [shifted for _, shifted in run] == [False, True, False, True]
+        for (a, _), (b, _) in zip(run, run[1:]):
+            assert (a - 512) * (b - 512) < 0, f"{a} then {b} stay on one side of mid-scale"
+
+
+def test_staircase_run_holds_its_levels_after_one_start_up():
+    text, tstop, convs, t_conv = conv.stimuli(1.2, conv.RUNS[0])
+    assert convs == conv.RUNS[0] + [(512, False)]
+    assert t_conv[0] == pytest.approx(11 * T)
+    assert np.diff(t_conv) == pytest.approx([14 * T] * 4)
+    assert tstop == pytest.approx(67.5 * T + 10e-9)
+    assert 19e-6 < tstop < 19.5e-6
+    assert text.count("Vrst") == 1
+
+
+def test_run_sweep_runs_its_own_deck_in_its_folder(tmp_path, monkeypatch):
+    from tests.test_stage import SWEEP_TRUTH, sweep_rows
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    allg = sweep.warmup() + sweep.plan()
+    first, _ = sweep.starts(allg)
+    rows = sweep_rows(SWEEP_TRUTH, allg)
+    times, values, n = [0.0], [0.0], 0
+    for g, (_, ks) in enumerate(allg):
+        for c in range(1, len(ks) + 1):
+            t = (first[g] + c) * T
+            times += [t + 10e-9, t + T + 1e-9]
+            values += [rows[n][3]] * 2
+            n += 1
+    ran = []
+
+    def run(deck, stop=None):
+        ran.append(deck)
+        lines = [f"{t:.9e} {v:.9e} {t:.9e} 0.55" for t, v in zip(times, values)]
+        (deck.parent / "sweep.dat").write_text("\n".join(lines) + "\n")
+
+    monkeypatch.setattr(sim, "run", run)
+    got, fits = sweep.run_sweep(folder="mine")
+    assert ran == [tmp_path / "mine" / "mdac_sweep.sp"]
+    assert "{TSTOP}" not in ran[0].read_text() and (tmp_path / "mine" / "stimuli.spice").exists()
+    assert fits["A"]["mu"] == pytest.approx(SWEEP_TRUTH["mu"], abs=1e-8)
+    assert len(got) == 5 * sweep.GROUPS
+
+    def no_run(deck, stop=None):
+        pass
+
+    monkeypatch.setattr(sim, "run", no_run)
+    with pytest.raises(sim.SimError):       # a run that leaves no waveform fails the bench
+        sweep.run_sweep(folder="empty")

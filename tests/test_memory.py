@@ -202,6 +202,6 @@ def test_stimuli_raise_in_sel_for_each_first_cycle():
     line = next(ln for ln in text.replace("\n+ ", " ").splitlines() if ln.startswith("Vin "))
     vals = [float(v) for v in line[line.index("pwl(") + 4:-1].split()]
     pts = list(zip(vals[0::2], vals[1::2]))
-    rises = [t for (t, v), (_, w) in zip(pts, pts[1:]) if v == 0 and w == VDD]
+    rises = [t for (t, v), (_, w) in zip(pts, pts[1:]) if v == 0 and w == pytest.approx(VDD / 4)]
     firsts = [i + 1 for i, c in enumerate(cycles) if c[1]]
     assert rises == pytest.approx([(c - 0.5) * T for c in firsts])
