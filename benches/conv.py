@@ -1,17 +1,4 @@
-"""conv bench: the whole converter on transistors converts an eight-level DC staircase at the corner.
-
-1. The MDAC's large-signal sweep, run by this bench at the corner (benches/sweep.py), gives the
-   stage model: each set's gain and offsets, the cubic and DAC terms, the memory and
-   cycle-1 terms (model/stage.py, fit_sweep), and from it the coefficients eta1, eta3.
-2. puck_core converts the staircase in two runs of four levels, every second level with D1
-   shifted and each level across the range from the one before (design review R2). Decisions
-   are read from dh/dl at each falling clk edge (doc/phases.md), aligned by `first`; residues
-   from the output at each sample instant.
-3. Codes are rebuilt with eta1, eta3 and compared with the ideal codes (max_err_lsb), with the
-   stage model's codes for the same inputs (code_err_lsb), and each cycle's residue with the stage
-   model fed the transistors' own input, decision and previous charges for that cycle
-   (resid_err_mv: cycle 1; resid3_err_mv: cycles 1-3).
-"""
+"""conv bench: the whole converter converts an eight-level DC staircase."""
 import numpy as np
 
 from benches import sim, sweep

@@ -5,7 +5,7 @@
 .include stimuli.spice
 
 Vdd vdd 0 pwl(0 0 100n {vdd})
-* references and common mode through 50 Ohm, input through 100 Ohm a side (architecture, bench)
+* references and common mode through 50 Ohm, input through 100 Ohm a side
 Vrefp refp_s 0 pwl(0 0 100n 0.8)
 Rrefp refp_s refp 50
 Vrefn refn_s 0 pwl(0 0 100n 0.3)

@@ -1,10 +1,4 @@
-"""Running the project's own ngspice decks inside a signoff command bench, and reading them back.
-
-A command bench (signoff help spec) runs in $SIGNOFF_DIR with the corner's models in
-$SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST; a deck here is a plain ngspice file whose
-'$ROOT', '$HEADER' and '$NETLIST' words are replaced by those paths. A simulation that fails, a
-missing output or a line that does not parse raises, and the bench exits non-zero.
-"""
+"""ngspice decks inside signoff command benches."""
 import os
 import subprocess
 import sys

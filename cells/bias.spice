@@ -5,7 +5,7 @@
 XMR1 ibias vcmi nr1s vss sg13_lv_nmos w=3.4u l=0.75u ng=2
 XMR1S nr1s vcmi nr1 vss sg13_lv_nmos w=3.4u l=0.75u ng=2
 * two 2/1 um fingers carry the 2 uA, so each 3/1 um unit finger of the mirrors carries 1.5 uA: the
-* amplifier at 1 uA a finger left 1 % of its step unsettled at ss (design review R8)
+* amplifier at 1 uA a finger left 1 % of its step unsettled at ss
 XMR2 nr1 ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
 * vbn and vbcm are RC copies of the reference gate (gate loads only): rppd 0.5 x 20 um = 10.4 kohm
 * each; with the tail gates (~0.2 pF) they filter the reference above ~75 MHz and keep the CMFB's

@@ -88,7 +88,7 @@ def fit_stage(x, k, vres, vref=VREF):
 
 
 def fit_sets(points, vref=VREF):
-    """Joint least-squares fit of both capacitor sets, the architecture's stage model:
+    """Joint least-squares fit of both capacitor sets in the stage model:
 
         vres = beta1_s x + beta3 x^3 + eps k Vref/2 + c_s
 

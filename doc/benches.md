@@ -57,6 +57,27 @@ case. The charge drawn from vcm and the references is not in `power_uw`.
 | `mdac_sweep.sp` | The MDAC (`puck_mdac`) amplifies one DC input for each group of three cycles. The comparators are present as the bus load, and their decisions are replaced by the bench's DAC code (`stimuli.spice`, written by `benches/sweep.py`). The residues are read from the output at each sample instant. | `gain`, `model`, `conv` |
 | `staircase.sp` | The whole converter (`puck_core`, every analog block as transistors and the sequencer's stdcell netlist) converts an eight-level DC staircase. `stimuli.spice`, written by `benches/conv.py`, holds the input levels, `sh_req` and the reset. The decisions, `first` and the residue are written out. | `conv` |
 
+### Command benches
+
+A command bench runs in `$SIGNOFF_DIR` with the corner's models in `$SIGNOFF_HEADER` and the cells
+in `$SIGNOFF_NETLIST`. Its decks are plain ngspice files whose `$ROOT`, `$HEADER` and `$NETLIST`
+words are replaced by those paths (`benches/sim.py`). A simulation that fails, a missing output or
+a line that does not parse raises, and the bench exits non-zero. The bench clock is
+`benches/clock.spice`, and every other source edge is 1 ns long in four straight pieces.
+
+The `conv` bench works in three steps:
+
+1. The MDAC sweep that the bench runs at the corner gives the stage model (each set's gain and
+   offsets, the cubic and DAC terms, the memory and cycle-1 terms) and from it η1 and η3.
+2. `puck_core` converts the staircase in two runs of four levels, side by side with the sweep.
+   Every second level has D1 shifted, and each level lies across mid-scale from the one before.
+   The decisions are read from `dh` and `dl` at each falling `clk` edge and aligned by `first`, and
+   the residues are read from the output at each sample instant.
+3. The codes are rebuilt with η1 and η3 and compared with the ideal codes (`max_err_lsb`) and with
+   the stage model's codes for the same inputs (`code_err_lsb`). Each residue is compared with the
+   stage model fed the transistors' own input, decision and previous charges for that cycle
+   (`resid_err_mv` for cycle 1, `resid3_err_mv` for cycles 1 to 3).
+
 ## Sequencer testbench
 
 `tb/puck_seq_tb.sv` checks `puck_seq` against the cycle table `tb/puck_seq_table.txt` (`make
