@@ -181,10 +181,10 @@ def analyse(fits, stairs, vdd):
 def main():
     name, vdd = sim.corner()
 
-    # Run the whole sweep. Every fitted term is determined from three groups on, but the tt sweep
-    # refitted on its first five or six groups moves the vin memory from 3.0e-4 to -1.7e-4 and
-    # 4.7e-5, and the cycle-1 gain from 5.3e-4 to 8.6e-4 and 4.7e-4. The warm-up lets the bias
-    # settle and gives the first group its held charges.
+    # Run the whole sweep. Refitted at tt on its first five or six groups (the last kept), it gave
+    # the staircase 0.26 and 0.24 mV on residues 1-3 against 0.27 mV, but moved the vin memory
+    # from 3.0e-4 to -1.7e-4 and 4.7e-5. ss and ff, where the residues agree least, were not
+    # refitted. The warm-up lets the bias settle and gives the first group its held charges.
     jobs = [lambda stop: sweep.run_sweep(sweep.GROUPS, "sweep", stop)]
     jobs += [lambda stop, lv=lv, i=i: run_staircase(vdd, lv, f"stair{i}", stop)
              for i, lv in enumerate(RUNS)]
