@@ -70,15 +70,16 @@ pending:
 
 # --- each block's shortest bench at the four crossings, outside CI (doc/crossings.md) ---
 # The doc is rewritten from signoff's table even when a row fails, and make then exits with
-# signoff's status.
+# signoff's status. Only the doc's line calls make, so that make -n runs no simulation.
 CROSSINGS       := benches/crossings.toml
 CROSSINGS_TABLE := build/signoff/crossings/spec/table.md
 
 crossings: layout
-	@commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with tracked files changed')"; \
-	  $(SIGNOFF) run $(CROSSINGS) -j 8; status=$$?; \
-	  $(MAKE) --no-print-directory crossings-doc CROSSINGS_COMMIT="$$commit" || exit 1; \
-	  exit $$status
+	@{ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with tracked files changed"; } \
+	  | paste -sd ' ' > build/crossings.commit
+	@$(SIGNOFF) run $(CROSSINGS) -j 8; echo $$? > build/crossings.status
+	@$(MAKE) --no-print-directory crossings-doc CROSSINGS_COMMIT="$$(cat build/crossings.commit)"
+	@exit "$$(cat build/crossings.status)"
 
 # Keep doc/crossings.md down to its Results heading and put the run's table below it.
 crossings-doc: CROSSINGS_COMMIT ?= not recorded (the rule ran alone)
