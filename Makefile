@@ -53,14 +53,14 @@ layout-png: layout
 	$(MAKE) -C layout png
 
 # --- sign-off: every configuration in signoff/, whole; wall time and CPU summed over its runs ---
-# Eight slots: the conv bench's three ngspice runs start at once, and more runs than cores add
-# CPU time without shortening the run.
+# Twelve slots on the 8 cores: signoff starts the benches in the order of the locked rows, and
+# with eight the conv bench, the longest, started 25 minutes into the run.
 signoff:
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; \
 	  /usr/bin/time -f "== $$c: wall %e s, CPU %U s user + %S s system, summed over its runs" \
-	    $(SIGNOFF) run $$c -j 8; done
+	    $(SIGNOFF) run $$c -j 12; done
 
 cpu:
 	$(PYTHON) -m benches.cpu build/signoff/puck/spec

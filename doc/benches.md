@@ -54,7 +54,7 @@ case. The charge drawn from vcm and the references is not in `power_uw`.
 
 | deck | set-up | read by |
 |---|---|---|
-| `mdac_sweep.sp` | The MDAC (`puck_mdac`) amplifies one DC input for each group of three cycles. The comparators are present as the bus load, and their decisions are replaced by the bench's DAC code (`stimuli.spice`, written by `benches/sweep.py`). The residues are read from the output at each sample instant. | `gain`, `model`, `conv` |
+| `mdac_sweep.sp` | The MDAC (`puck_mdac`) amplifies one DC input for each group of six cycles (cycle 0 and five residues). The comparators are present as the bus load, and their decisions are replaced by the bench's DAC code (`stimuli.spice`, written by `benches/sweep.py`). The residues are read from the output at each sample instant. | `gain`, `model`, `conv` |
 | `staircase.sp` | The whole converter (`puck_core`, every analog block as transistors and the sequencer's stdcell netlist) converts an eight-level DC staircase. `stimuli.spice`, written by `benches/conv.py`, holds the input levels, `sh_req` and the reset. The decisions, `first` and the residue are written out. | `conv` |
 
 ### Command benches

@@ -196,3 +196,31 @@ judged on the clean-clone run's waveforms and single reruns:
 - **The whole run outgrew its budget** (open, `ci-time`). The clean-clone run of 051bc5b took 72
   minutes on twelve signoff slots, and `signoff run signoff/puck.toml` 400 CPU-minutes against 360.
   The conv bench was the longest, with 117 to 133 minutes of analysis time a corner.
+
+- **A stop 0.3 ns into a clock edge could not be recovered by a smaller step.** With a 2 ns cap the
+  startup deck stopped at 3.286 us at tt (refp) and 5.572 us at ff (vinp), each 0.3 ns after a
+  rising edge, where the clock buffer's input inverter starts to switch. itl4 = 50 and the default
+  solver in place of KLU stopped at the same instant. Cause, read in ngspice's source: after a
+  failed Newton step the kit's OSDI models take their terminal voltages from the failed iterate
+  (the built-in models restart from their own predicted state), and PSP has no limiting, so once
+  one attempt diverges no smaller step converges (open as `simulator-retry`, a tool item). Fix in
+  the bench: each source edge is four straight pieces of 0.25 ns (`benches/clock.spice`,
+  `sim.edge`), so ngspice puts a time point at each corner and limits the step after it. The
+  startup deck then ran through at tt, ss and ff (2.43, 1.86 and 2.43 us, as at 0.5 ns).
+- **A staircase run at ff stopped in a quiet stretch 4.6 ns after a rising edge** (1.433 us, before
+  the reset ends, 2 ns cap). Nothing switched there, and the step had doubled from 0.17 to 0.88 ns.
+  itl4 = 50 and the default solver stopped at the same instant, while trtol 7 or time points every
+  1 ns from 2 to 14 ns after each edge ran through. Fix: the bench clock has corners at those times
+  after both edges (the memory bench had kept such a grid as a separate source, which goes). The
+  six staircase runs at tt, ss and ff then ran to their ends, and conv gave 1, 1 LSB, 0.22, 0.27 mV
+  at tt, 2, 1, 1.81, 1.81 at ss and 2, 2, 2.69, 2.69 at ff (max_err, code_err, resid_err,
+  resid3_err), within 0.02 mV of the 0.5 ns runs of 051bc5b.
+- **A looser truncation-error tolerance moves the residues** (budget attempt). trtol 50 and 100 on
+  the first staircase run at tt took 21 and 30 % less CPU than trtol 20 but moved R1 to R3 by up
+  to 0.45 and 1.1 mV, against the 0.5 mV row, and changed late decisions of three levels. trtol
+  stays 20.
+- **The 2 ns cap saves less than planned** (budget attempt). A staircase run costs about 1.0
+  CPU-minutes a simulated us with eight runs on the 8 cores (0.5 ns cap: 1.8 on a 2.5 us slice),
+  and the MDAC sweep 0.8. The truncation error, not the cap, sets most time points (1,870 a us of
+  the whole core at 4.3 Newton iterations each, about 7 ms an iteration), and a 5 ns cap cost the
+  same as 2 ns on the slice.
