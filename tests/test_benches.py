@@ -143,6 +143,20 @@ def test_sweep_decisions_keep_later_cycles_inside_the_redundancy():
             v = sweep.GAIN_GUESS * (v - k * 0.25)
 
 
+def held_residues(rows, allg):
+    """(times, values) of an output that holds each row's residue from 10 ns into its cycle
+    through the cycle's end."""
+    first, _ = sweep.starts(allg)
+    times, values, n = [0.0], [0.0], 0
+    for g, (_, ks) in enumerate(allg):
+        for c in range(1, len(ks) + 1):
+            t = (first[g] + c) * T
+            times += [t + 10e-9, t + T + 1e-9]
+            values += [rows[n][3]] * 2
+            n += 1
+    return times, values
+
+
 def test_sweep_samples_read_the_right_instants_and_fit():
     truth = dict(A=1.92, B=1.90, beta3=-0.3, eps=0.0, c_a=0.0, c_b=0.0, mu=2e-3, mu_in=0.0,
                  cycle1_gain=0.0, cycle1_offset=0.0, z_a=0.0, z_b=0.0)
@@ -151,14 +165,7 @@ def test_sweep_samples_read_the_right_instants_and_fit():
     assert first[:3] == [0, 3, 9] and ncyc == 51
     from tests.test_stage import sweep_rows
     rows = sweep_rows(truth, allg)
-    times, values, n = [0.0], [0.0], 0
-    for g, (_, ks) in enumerate(allg):
-        for c in range(1, len(ks) + 1):
-            # the output holds Rc from 10 ns into cycle c through its end
-            t = (first[g] + c) * T
-            times += [t + 10e-9, t + T + 1e-9]
-            values += [rows[n][3]] * 2
-            n += 1
+    times, values = held_residues(rows, allg)
     wave = {"time": np.array(times), "outd": np.array(values)}
     got = sweep.samples(allg, wave)
     assert [r[3] for r in got] == pytest.approx([r[3] for r in rows], abs=1e-12)
@@ -365,15 +372,8 @@ def test_run_sweep_runs_its_own_deck_in_its_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     allg = sweep.warmup() + sweep.plan()
-    first, _ = sweep.starts(allg)
     rows = sweep_rows(SWEEP_TRUTH, allg)
-    times, values, n = [0.0], [0.0], 0
-    for g, (_, ks) in enumerate(allg):
-        for c in range(1, len(ks) + 1):
-            t = (first[g] + c) * T
-            times += [t + 10e-9, t + T + 1e-9]
-            values += [rows[n][3]] * 2
-            n += 1
+    times, values = held_residues(rows, allg)
     ran = []
 
     def run(deck, stop=None):
