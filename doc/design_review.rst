@@ -263,8 +263,9 @@ Review of the landed calibration and core
      - medium
      - Benches share no results and write no cache, and ``benches/shared.py`` is removed. The gain,
        model and conv benches each run their own MDAC sweep.
-     - Each bench's log folder holds its own ngspice runs, and the repository holds no cache. To be
-       shown by the next whole run.
+     - Each bench's log folder holds its own ngspice runs, and the repository holds no cache. In
+       the clean-clone run of ed6da5c the gain, model and conv folders each hold their own sweep at
+       tt, ss and ff (``make cpu``), and gain's stage gain (1.854, 1.862, 1.842) is unchanged.
    * - E2
      - ``benches/crossings.py`` and its tests ran ``signoff sim`` for each bench and corner, parsed
        its summary lines and judged each row against the limits, which is the sign-off command's
@@ -274,7 +275,8 @@ Review of the landed calibration and core
        the four crossing corners and each block's shortest bench, run by ``make crossings`` with
        ``signoff run``. ``doc/crossings.md`` is generated from signoff's table.
        ``benches/crossings.py`` and its tests are removed.
-     - ``make crossings`` runs ``signoff run`` alone on that configuration.
+     - ``make crossings`` runs ``signoff run`` alone on that configuration. On fe6bf9d it gave
+       SIGNOFF PASS, every row met at the four crossings (``doc/crossings.md``).
    * - E3
      - CI can't land on a 2-core machine. The clean-clone run of 051bc5b took 400 CPU-minutes (72
        minutes on 8 cores), about 200 minutes on 2 cores against CI's 120. ``FINE_STEP_RUNS`` ran
@@ -284,9 +286,12 @@ Review of the landed calibration and core
      - One solver setting for every run of a deck, the stops mended at their cause and the step
        cap raised. ``FINE_STEP_RUNS`` is removed. The budget is at most 200 CPU-minutes and 40
        minutes on 8 cores.
-     - ``make check`` prints the wall time and summed CPU of the clean-clone run against 200
-       CPU-minutes and 40 minutes on 8 cores. The open item ``ci-time`` stands in
-       ``signoff/pending`` while the 30-minute aim is missed.
+     - ``make check`` prints the wall time and summed CPU of the clean-clone run. Every run of
+       every long deck at tt, ss and ff ended in the clean-clone run of ed6da5c with one setting
+       (2 ns cap, KLU, trtol 20, the clock's time points), and the startup deck at the four
+       crossings with ``make crossings``. The budget is not met: 59 minutes and 382 CPU-minutes
+       against 40 and 200, open as ``ci-time`` after three recorded attempts (design notes), and
+       the simulator's retry from a failed iterate is open as the tool item ``simulator-retry``.
    * - E4
      - The start-up estimate depends on the calibration input's shape. A −6 dBFS sine offset by
        100 mV moves η1 by +0.22 % (0.8 dB lost), and other shapes leave 54.7 to 55.7 dB at the ff
@@ -334,7 +339,9 @@ Review of the revised plan (section 10)
      - high
      - The budget is set from the simulated microseconds of each bench times a measured cost.
      - ``make check`` prints the summed CPU of the clean-clone run, and the design notes give each
-       bench's CPU a corner.
+       bench's analysis time a corner from the run of ed6da5c. Measured, a simulated us costs
+       about 1.0 CPU-minute of the whole core and 0.8 of the MDAC at the 2 ns cap with the cores
+       shared, not 0.56, and the budget is missed (``ci-time``).
    * - W2
      - A crossings configuration in ``signoff/`` would run on every landing, adding about 50
        CPU-minutes, and a listed crossing miss would block every release.

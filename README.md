@@ -30,7 +30,7 @@ corrected with it. Full scale is 1 V peak-to-peak differential with a 0.5 V refe
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 051bc5b (2026-12-21, `signoff run signoff/puck.toml`
+The figures come from `.ci/run` on a clean clone of commit ed6da5c (2026-12-22, `signoff run signoff/puck.toml`
 and `signoff run signoff/core.toml`). The four drawn blocks (`ota`, `cmfb`, `sw`, `caparray`) are
 simulated from their extracted layouts (capacitance only), `bias`, `comp`, `insw`, `clkgen` and the
 stdcells from their schematics. The SNDR rows run on the real-number model with the calibration
@@ -42,13 +42,13 @@ estimate. `doc/datasheet.md` has the same tables with the operation and calibrat
 
 | parameter | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| SNDR after a sine calibration, −1 dBFS at 122.0 kHz (`sndr`) | ≥ 56 dB | 59.8 | 59.2 | 58.6 | met |
-| SNDR after a Gaussian-noise calibration (`sndr`) | ≥ 56 dB | 59.1 | 59.0 | 57.9 | met |
-| SNDR gain over radix 2 without the cubic term (`sndr_gain`) | ≥ 15 dB | 25.0 | 23.8 | 24.6 | met |
-| SNDR with the coefficients of 2^17 against 2^19 conversions (`settle`) | ≤ 1 dB | 0.10 | 0.11 | 0.54 | met |
-| SFDR after the sine calibration | – | 72.9 | 76.3 | 68.6 | |
-| SNDR with radix 2 and no cubic term | – | 34.8 | 35.4 | 34.0 | |
-| η1 after the sine calibration | – | 0.5390 | 0.5370 | 0.5428 | |
+| SNDR after a sine calibration, −1 dBFS at 122.0 kHz (`sndr`) | ≥ 56 dB | 59.8 | 58.9 | 58.5 | met |
+| SNDR after a Gaussian-noise calibration (`sndr`) | ≥ 56 dB | 59.0 | 58.7 | 58.2 | met |
+| SNDR gain over radix 2 without the cubic term (`sndr_gain`) | ≥ 15 dB | 25.0 | 23.6 | 24.5 | met |
+| SNDR with the coefficients of 2^17 against 2^19 conversions (`settle`) | ≤ 1 dB | 0.43 | 0.11 | 0.44 | met |
+| SFDR after the sine calibration | – | 72.8 | 73.5 | 68.8 | |
+| SNDR with radix 2 and no cubic term | – | 34.8 | 35.3 | 34.0 | |
+| η1 after the sine calibration | – | 0.5389 | 0.5365 | 0.5427 | |
 
 The SNDR record holds 4096 conversions of a coherent −1 dBFS sine (1999 cycles) taken after a
 calibration of 2^17 conversions. The model's parameters come from the MDAC sweep (stage gain per
@@ -72,17 +72,17 @@ bench.
 | input sampling THD, −1 dBFS at 121 kHz (`sample`) | ≤ −66 dBc | -91.2 | -71.8 | -94.8 | met |
 | output common mode over bias and amplifier mismatch, sigma of 30 (`bias_match`) | ≤ 3 mV | 2.50 | – | – | met |
 | memory of the previous residue (`memory`) | ≤ 1e-3 | 2.2e-04 | 2.1e-04 | 2.6e-04 | met |
-| memory in the vin sample (`memory`) | ≤ 2e-4 | 2.6e-09 | 6.4e-09 | 3.8e-08 | met |
-| summing-node reset τ over the gap (`memory`) | ≤ 0.2 | 0.100 | 0.192 | 0.086 | met |
+| memory in the vin sample (`memory`) | ≤ 2e-4 | 2.3e-09 | 8.3e-09 | 3.6e-08 | met |
+| summing-node reset τ over the gap (`memory`) | ≤ 0.2 | 0.100 | 0.195 | 0.086 | met |
 | staircase codes against the ideal codes (`conv`, tt) | ≤ 2 LSB | 1 | – | – | met |
 | staircase codes against the model's codes (`conv`) | ≤ 2 LSB | 1 | 1 | 2 | met |
-| residue 1 against the model (`conv`) | ≤ 3 mV | 0.22 | 1.81 | 2.70 | met |
-| residues 1–3 against the model (`conv`) | ≤ 0.5 mV | 0.25 | 1.81 | 2.70 | open (ss, ff) |
+| residue 1 against the model (`conv`) | ≤ 3 mV | 0.22 | 1.81 | 2.69 | met |
+| residues 1–3 against the model (`conv`) | ≤ 0.5 mV | 0.27 | 1.81 | 2.69 | open (ss, ff) |
 
-The conv figures at ss are those the bench printed in the same run; signoff left the three conv
-rows unmeasured there, because the bench's output carried ngspice's stop message of a staircase
-run that it had run again at a finer step (design notes). The bench now runs that one staircase
-at the finer step from the start.
+The staircase runs in two runs of four levels at each corner. Every long deck runs with one
+setting (a 2 ns step cap, KLU, trtol 20), and the bench clock `benches/clock.spice` puts time
+points at its edges and through the 14 ns after each, where the circuit switches (design notes,
+simulation time).
 
 ### Drawn blocks (`signoff/core.toml`, extracted)
 
@@ -113,10 +113,13 @@ The engine is 4,327 sg13g2 cells (609 flip-flops). Its η1 and η3 equal the Pyt
 for bit on the model's streams at each corner and on the transistors' decisions of the staircase
 at tt.
 
-The clean-clone `.ci/run` took 72 minutes. `signoff run signoff/puck.toml` spent 45 minutes on the
-rows and 26 on the five planted faults: 71 minutes wall and 400 CPU-minutes summed over its runs,
-against a budget of 45 minutes and 360 CPU-minutes (the specification's 30-minute aim is open,
-`ci-time`). `signoff/pending` lists every open row, part and budget with its reason.
+The clean-clone `.ci/run` took 59 minutes on 8 cores and 382 CPU-minutes summed over its runs.
+`signoff run signoff/puck.toml` spent 46 minutes on the rows and 11 on the five planted faults
+(58 minutes wall, 379 CPU-minutes), and `signoff/core.toml` 37 s. The budget is 40 minutes on 8
+cores and 200 CPU-minutes, so that CI also lands on a machine with 2 cores; it is not met, and
+neither is the specification's 30-minute aim (`ci-time`). At the four crossings of supply, temperature and passives every row is met
+(`doc/crossings.md`, `make crossings` on fe6bf9d). `signoff/pending` lists every open row,
+part and budget with its reason.
 
 ## Set-up and use
 
@@ -136,7 +139,7 @@ and runs `make check`. Other targets:
 | `make conv-stream` | runs `conv` at tt and records its decisions in `tests/cases/conv_tt_stream.txt` for the logic bench's replay (generated) |
 | `make corners` | runs every bench at tt, ss and ff one after another |
 | `make cpu` | tabulates ngspice's analysis time (elapsed) of each bench and corner of the last `signoff run` |
-| `make crossings` | runs each block's shortest bench at the four crossings, outside CI (`doc/crossings.md`) |
+| `make crossings` | `signoff run benches/crossings.toml`: each block's shortest bench at the four crossings, outside CI, and `doc/crossings.md` from its table (generated) |
 | `make gain-doubled` | the MDAC sweep at ss with the nominal and a doubled clock period (design review R8), outside CI |
 | `make beta` | the amplification phase's feedback factor Cf / Ctot at tt, ss and ff (extracted core), outside CI |
 | `make plots` | redraws the datasheet's plots in `doc/` from the last `signoff run` (needs matplotlib; generated, committed) |
@@ -153,7 +156,7 @@ time and the CPU time summed over its runs. The last line of each run is the ver
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `ota`, `cmfb`, `bias`, `comp`, `caparray`, `sw`, `insw`, `clkgen`; `puck_seq` (generated stdcell netlist); the levels `puck_mdac` and `puck_core` |
 | `layout/` | one Magic Tcl script a drawn block (`caparray`, `ota`, `cmfb`, `sw`) |
-| `benches/` | ngspice decks and the command benches `gain`, `conv`, `memory`, `model`, `logic`, `flow`; the crossings' configuration and runner |
+| `benches/` | ngspice decks and the command benches `gain`, `conv`, `memory`, `model`, `logic`, `flow`; the bench clock `clock.spice`; the crossings' configuration `crossings.toml` |
 | `model/` | `stage.py` (stage equations, fits, rebuild), `estimator.py` (fixed-point estimator), `puck_adc.sv` (real-number model), `spectrum.py` (SNDR, SFDR) |
 | `rtl/`, `tb/`, `flow/` | the sequencer and the calibration engine, their testbenches, the OpenROAD flow set-up |
 | `signoff/` | `puck.toml` (every locked row), `core.toml` (the drawn blocks), the locked limits' copy, the open items |

@@ -191,8 +191,9 @@ judged on the clean-clone run's waveforms and single reruns:
   ran the stopped runs through (a staircase run 18 CPU-minutes instead of 24 at 0.25 ns).
 - **A staircase run at ss stopped at 7.286 us** (refn, 0.5 ns with KLU). A rerun at 0.25 ns left the
   stop message in the output, so signoff left the conv rows unmeasured (whole run of 2026-12-21
-  evening). The start-up deck stops at the ss_hv crossing (3.572 us, `make crossings` on a9bb405,
-  open as `crossings`).
+  evening). The start-up deck stopped at the ss_hv crossing (3.572 us, `make crossings` on
+  a9bb405). With the bench clock of the notes below it runs through there (1.571 us, `make
+  crossings` on fe6bf9d), and every crossing row is met.
 - **The whole run outgrew its budget** (open, `ci-time`). The clean-clone run of 051bc5b took 72
   minutes on twelve signoff slots, and `signoff run signoff/puck.toml` 400 CPU-minutes against 360.
   The conv bench was the longest, with 117 to 133 minutes of analysis time a corner.
@@ -224,3 +225,52 @@ judged on the clean-clone run's waveforms and single reruns:
   and the MDAC sweep 0.8. The truncation error, not the cap, sets most time points (1,870 a us of
   the whole core at 4.3 Newton iterations each, about 7 ms an iteration), and a 5 ns cap cost the
   same as 2 ns on the slice.
+- **The whole run still exceeds its budget** (open, `ci-time`). The clean-clone `.ci/run` of
+  ed6da5c took 59 minutes on 8 cores and 382 CPU-minutes summed over its runs, against 40 minutes
+  and 200 (051bc5b: 72 minutes and 400). `signoff run signoff/puck.toml` spent 46 minutes on the
+  rows and 11 on the planted faults (26 before, with the model fault at one corner now). Each of
+  gain, model and conv now runs its own sweep, six more than before. ngspice's analysis time of
+  each bench (`make cpu`, elapsed with about 16 runs on the 8 cores, 644 minutes in all against
+  379 CPU-minutes, so about 1.7 times the CPU) in minutes:
+
+  | bench | runs a corner | tt | ss | ff |
+  |---|---|---|---|---|
+  | conv (2 staircase runs of 19.3 us, 1 sweep of 14.6 us) | 3 | 97.5 | 96.5 | 95.0 |
+  | model (sweep, sampling deck, two noise decks) | 4 | 33.0 | 32.4 | 32.5 |
+  | gain (sweep) | 1 | 29.8 | 30.0 | 30.6 |
+  | memory | 2 | 24.8 | 22.6 | 17.3 |
+  | startup (5 us) | 1 | 7.6 | 7.3 | 8.4 |
+  | power | 1 | 10.8 | | |
+  | offset (30 samples) | 30 | 32.4 | | |
+  | sample, decide, loop | 1 each | 4.8, 4.3, 3.8 | 4.9, 4.4, 4.2 | 3.8, 4.4, 1.0 |
+
+  Figures before and after (051bc5b against ed6da5c): the model's SNDR after the sine calibration
+  59.8, 59.2, 58.6 dB against 59.8, 58.9, 58.5 at tt, ss and ff, and after the noise calibration
+  59.1, 59.0, 57.9 against 59.0, 58.7, 58.2; settle 0.10, 0.11, 0.54 against 0.43, 0.11, 0.44 dB;
+  conv 1, 1, 2 LSB and resid_agree 0.22, 1.81, 2.70 mV against 1, 1, 2 and 0.22, 1.81, 2.69; every
+  other row within its last digit. The settle figure at tt moved from 0.10 to 0.43 dB. The 2^17
+  calibration gave 59.83 dB in both runs, while the 2^19 calibration's η1 (0.538345) lies 0.11 %
+  below the 2^17 one (0.538925) and gives 59.40 dB, so the move lies in the longer calibration,
+  whose parameters changed in the fourth digit with the sweep at 2 ns. The row holds with 0.57 dB
+  to spare. The model's SNDR at ss fell by 0.26 and 0.28 dB after the sine and noise
+  calibrations. Its parameters come from the new sweep, and which of them moved it was not traced.
+- **The split of the budget at the measured cost.** Set again from the simulated microseconds of
+  each bench (three corners) and the cost measured above (1.0 CPU-minute a us of the whole core,
+  0.8 of the MDAC, with the cores shared), the benches alone come to about 300 CPU-minutes, so no
+  split of section 10 sums to 200 at this cost. Estimates, not measurements of each bench:
+
+  | bench | simulated us | estimate (CPU-minutes) | section 10 |
+  |---|---|---|---|
+  | conv | 116 whole core, 44 MDAC | 151 | 70 |
+  | model | 44 MDAC, sampling and noise decks | 40 | 25 |
+  | gain | 44 MDAC | 35 | 12 |
+  | memory | 33 MDAC | 26 | 12 |
+  | startup | 15 whole core | 15 | 8 |
+  | power | 6.3 whole core | 6 | 5 |
+  | offset, sample, decide, loop | short decks | about 20 | 20 |
+  | planted faults | one model run, sample at three corners, 30 bias samples, two logic runs | about 25 | 20 |
+
+  Meeting 200 needs the cost of a time point or the number of time points roughly halved, for
+  example by a truncation-error tolerance shown not to move the residues, or by fewer simulated
+  microseconds in the sweeps.
+
