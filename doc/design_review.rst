@@ -369,3 +369,22 @@ Review of the revised plan (section 10)
      - The SNDR within 0.5 dB is judged at 2^17, η3 within ±20 % at 2^20, and the scatter at 2^17
        is printed. This belongs to the start-up calibration work, which has not landed.
      - Not built. It stands in ``signoff/pending`` as ``estimator-eta3``.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, result
+   * - P1
+     - README and datasheet called η3 estimated and gave the start-up time without its sequence.
+     - low
+     - Both state η3's clamp and the start-up testbench's sequence; the datasheet says a conversion
+       during common-mode settling departs.
+     - Reading both documents.

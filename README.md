@@ -4,10 +4,11 @@ puck-loop is a 10-bit, 250 kS/s cyclic (algorithmic) ADC in IHP SG13G2 for the a
 a sensor hub. It draws under 100 uW from 1.2 V (1.08 to 1.32 V, −20 to 85 C). One 1.5-bit
 flip-around multiplying-DAC stage is reused for 13 residue cycles after one sampling cycle, 14
 cycles of a 3.5 MHz clock. Its residue amplifier is deliberately low-gain (about 33 dB, stage gain
-about 1.88 instead of 2). The gain error and cubic compression are estimated once at power-up by
-the calibration engine, which fits the inverse model Vin − k·Vref/2 = η1·Vres + η3·Vres³ from
-histograms of the back-end codes beside the shifted comparator thresholds, and every later code is
-corrected with it. Full scale is 1 V peak-to-peak differential with a 0.5 V reference.
+about 1.88 instead of 2). The gain error is estimated once at power-up by the calibration engine,
+which fits the inverse model Vin − k·Vref/2 = η1·Vres + η3·Vres³ from histograms of the back-end
+codes beside the comparator thresholds, normal and shifted, and every later code is corrected with
+it. The cubic term η3 is held within 0 to 0.00488; it is not resolved in the calibration's 2^17
+conversions. Full scale is 1 V peak-to-peak differential with a 0.5 V reference.
 
 ## Block diagram
 
@@ -64,7 +65,7 @@ bench.
 | stage gain, sets A and B (`gain`) | 1.80–1.99 | 1.854, 1.855 | 1.862, 1.862 | 1.842, 1.842 | met |
 | loop phase margin (`loop`) | ≥ 60 deg | 94.4 | 97.5 | 94.8 | met |
 | CMFB phase margin (`loop`) | ≥ 45 deg | 86.8 | 89.7 | 86.5 | met |
-| start-up to ±10 mV output common mode (`startup`) | ≤ 10 us | 2.43 | 1.86 | 2.43 | met |
+| start-up to ±10 mV output common mode, from the start of a 1 us ramp of supplies, references, input and bias current, clock from 1 us, `rst_n` half a cycle later (`startup`) | ≤ 10 us | 2.43 | 1.86 | 2.43 | met |
 | power, analog blocks and clock generator (`power`) | ≤ 100 uW (stretch 60) | 85.7 | – | – | met |
 | comparator offset sigma, 30 samples (`offset`, schematic) | ≤ 15 mV | 7.20 | – | – | met |
 | trip points H, H shifted, L, L shifted, means of 30 (`offset`, schematic) | ±45 mV of ±Vref/4, +3Vref/8, −Vref/8 | 125.1, 187.3, -125.5, -63.2 mV | – | – | met |

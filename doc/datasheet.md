@@ -52,6 +52,12 @@ output. The two comparators compare the input (cycle 0) and each residue against
 cycles the amplifier inputs and outputs are shorted and the set that has just amplified is cleared,
 so every cycle starts from the same state. `doc/phases.md` gives the switch order within a cycle.
 
+After the supplies rise, the amplifier's output common mode takes time to reach vcm; the
+start-up row gives the time for the start-up testbench's sequence only. A conversion
+started while the output common mode is still settling departs from its code. When `rst_n` is
+released soon after the supplies rise, that is the first conversion after power-up; it comes
+before `cal_done` rises, among the conversions of the calibration.
+
 The engine captures `dh` and `dl` at each falling `clk` edge. The decisions D1 to D14 of a
 conversion are rebuilt, last decision first, into a 10-bit code with the current η1 and η3.
 `code_valid` marks each new code.
@@ -63,7 +69,8 @@ conversions it runs five phases. In the normal phases (D1 decided at ±Vref/4) i
 back-end code, rebuilt from D2 to D14, on both sides of each decision point and finds each point's
 code where the counts of the two sides cross. The span between the two points gives η1. In the
 shifted phase it asserts `sh_req`, the sequencer moves D1's thresholds to −Vref/8 and +3Vref/8, and
-the shifted maximum's departure from its linear prediction gives η3. The coefficients load, and
+the shifted maximum's departure from its linear prediction gives η3. η3 is clamped to 0 to 0.00488
+and is not resolved in 2^17 conversions, so it stays at a bound. The coefficients load, and
 `cal_done` rises, only when both sides of every decision point have held a minimum count. The input
 must therefore be busy: a sine or noise that crosses ±Vref/4 is enough, while a quiet input (about
 ±50 mV) leaves `cal_done` low with the default coefficients.
@@ -106,7 +113,7 @@ bench.
 | stage gain, sets A and B (`gain`) | 1.80–1.99 | 1.854, 1.855 | 1.862, 1.862 | 1.842, 1.842 | met |
 | loop phase margin (`loop`) | ≥ 60 deg | 94.4 | 97.5 | 94.8 | met |
 | CMFB phase margin (`loop`) | ≥ 45 deg | 86.8 | 89.7 | 86.5 | met |
-| start-up to ±10 mV output common mode (`startup`) | ≤ 10 us | 2.43 | 1.86 | 2.43 | met |
+| start-up to ±10 mV output common mode, from the start of a 1 us ramp of supplies, references, input and bias current, clock from 1 us, `rst_n` half a cycle later (`startup`) | ≤ 10 us | 2.43 | 1.86 | 2.43 | met |
 | power, analog blocks and clock generator (`power`) | ≤ 100 uW (stretch 60) | 85.7 | – | – | met |
 | comparator offset sigma, 30 samples (`offset`, schematic) | ≤ 15 mV | 7.20 | – | – | met |
 | trip points H, H shifted, L, L shifted, means of 30 (`offset`, schematic) | ±45 mV of ±Vref/4, +3Vref/8, −Vref/8 | 125.1, 187.3, -125.5, -63.2 mV | – | – | met |
@@ -188,5 +195,6 @@ while the codes agree within 2 LSB at every corner. The largest differences fall
 conversion after `rst_n` rises, which the model does not describe: at ff its first residue is up
 to 2.7 mV off (about 1.5 mV referred to the input). The MDAC sweep's fit leaves more than 0.2 mV rms
 at ff. At the four crossings every row is met (`crossings.md`). The amplifier's linear swing is ±0.21 V a side at ss against
-±0.26 V; the cubic term of the calibration takes up the compression. These and every other open item are listed with
+±0.26 V; the engine's cubic term stays at a bound of its 0 to 0.00488 range (`estimator-eta3`),
+and the SNDR rows are met with it. These and every other open item are listed with
 their figures in `signoff/pending`.
