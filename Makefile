@@ -53,14 +53,16 @@ layout-png: layout
 	$(MAKE) -C layout png
 
 # --- sign-off: every configuration in signoff/, whole; wall time and CPU summed over its runs ---
-# Twelve slots on the 8 cores: signoff starts the benches in the order of the locked rows, and
-# with eight the conv bench, the longest, started 25 minutes into the run.
+# One slot a core: with more slots than cores every run slows down together, and on a small
+# machine a long bench then reaches its time-out.
+SIGNOFF_JOBS ?= $(shell nproc)
+
 signoff:
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; \
+	  echo "== signoff run $$c on $(SIGNOFF_JOBS) cores"; \
 	  /usr/bin/time -f "== $$c: wall %e s, CPU %U s user + %S s system, summed over its runs" \
-	    $(SIGNOFF) run $$c -j 12; done
+	    $(SIGNOFF) run $$c -j $(SIGNOFF_JOBS); done
 
 cpu:
 	$(PYTHON) -m benches.cpu build/signoff/puck/spec

@@ -67,7 +67,7 @@ while ishift < 2
   let l1 = 0
   let l0 = 0
   let it = 0
-  while it < 11
+  while it < 8
     let mh = (loh + hih)/2
     let ml = (lol + hil)/2
     let a = 0.55 + mh/2

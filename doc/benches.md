@@ -44,7 +44,7 @@ behavioural source gives `cmc` its switched-capacitor steady state, V(cmc) = vbc
 
 | deck | set-up | figures printed |
 |---|---|---|
-| `offset.sp` | Comparators H (trip +Vref/4, shifted +3Vref/8) and L (trip −Vref/4, shifted −Vref/8), connected as in `phases.md`. Each transient is one track, sample and strobe. A DC differential input is bisected for each comparator in 11 halvings of 120 mV (60 uV), first with sh = 0 and then with sh = 1. The sources are changed with `alter` only, so a mismatch sample stays the same over all runs. | `trip_h_mv`, `trip_hs_mv`, `trip_l_mv`, `trip_ls_mv` (signed differential trip points), `offset_mv` (trip_h_mv − 125), `offset_l_mv` (trip_l_mv + 125) |
+| `offset.sp` | Comparators H (trip +Vref/4, shifted +3Vref/8) and L (trip −Vref/4, shifted −Vref/8), connected as in `phases.md`. Each transient is one track, sample and strobe. A DC differential input is bisected for each comparator in 8 halvings of 120 mV (0.47 mV), first with sh = 0 and then with sh = 1. The sources are changed with `alter` only, so a mismatch sample stays the same over all runs. | `trip_h_mv`, `trip_hs_mv`, `trip_l_mv`, `trip_ls_mv` (signed differential trip points), `offset_mv` (trip_h_mv − 125), `offset_l_mv` (trip_l_mv + 125) |
 | `decide.sp` | Comparator H with sh = 0 and the clock of one 285.7 ns cycle. `smp` falls at the cycle's start (the sample), `stb` falls 0.3 ns later (reset) and rises 1.5 ns after `smp` (strobe), and `smp` rises 12 ns after the edge (track). Each transient holds two cycles. The first decides the opposite way with 30 mV of overdrive (the old state), and the second is measured. The trip point is first found to 0.12 mV by bisection with the same history, then the input is driven 1 mV beyond it. | `decide_ns` (+1 mV), `decide_neg_ns` (−1 mV), `decide_max_ns` (the larger), `valid_low_ns` (how long `valid` is low in the measured cycle after `stb` falls), `iavg_ua` and `power_uw` (the cell's vdd current over the measured cycle at +1 mV) |
 
 In `decide.sp` the bisection's previous decision is low for the +1 mV case and high for the −1 mV
