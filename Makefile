@@ -53,14 +53,15 @@ layout-png: layout
 	$(MAKE) -C layout png
 
 # --- sign-off: every configuration in signoff/, whole; wall time and CPU summed over its runs ---
-# One slot a core: with more slots than cores every run slows down together, and on a small
-# machine a long bench then reaches its time-out.
-SIGNOFF_JOBS ?= $(shell nproc)
+# Half again as many slots as cores. signoff starts the benches in the order of the rows, so conv,
+# the longest, starts only once a slot is free; more slots start it sooner, and every run then
+# shares the cores, which the time-outs in signoff/puck.toml allow for.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 signoff:
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c on $(SIGNOFF_JOBS) cores"; \
+	  echo "== signoff run $$c with $(SIGNOFF_JOBS) slots"; \
 	  /usr/bin/time -f "== $$c: wall %e s, CPU %U s user + %S s system, summed over its runs" \
 	    $(SIGNOFF) run $$c -j $(SIGNOFF_JOBS); done
 

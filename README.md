@@ -81,9 +81,9 @@ bench.
 | residues 1–3 against the model (`conv`) | ≤ 0.5 mV | 0.27 | 1.81 | 2.69 | open (ss, ff) |
 
 The staircase runs in two runs of four levels at each corner. Every long deck runs with one
-setting (a 2 ns step cap, KLU, trtol 20), and the bench clock `benches/clock.spice` puts time
-points at its edges and through the 14 ns after each, where the circuit switches (design notes,
-simulation time).
+setting (trapezoidal integration, a 2 ns step cap, KLU, trtol 20), and the bench clock
+`benches/clock.spice` puts time points at its edges and through the 14 ns after each, where the
+circuit switches (design notes, simulation time).
 
 ### Drawn blocks (`signoff/core.toml`, extracted)
 

@@ -274,3 +274,37 @@ judged on the clean-clone run's waveforms and single reruns:
   example by a truncation-error tolerance shown not to move the residues, or by fewer simulated
   microseconds in the sweeps.
 
+- **The submitted run of a8abedd timed out in CI.** The model bench at tt passed its 60-minute
+  time-out, and the whole run passed CI's two hours. Twelve signoff slots shared the cores among
+  about 18 ngspice runs, because model and conv each run several decks at once. The machine was
+  also slower: a 2 us slice of the MDAC sweep, alone on one core, took 185 s on 2026-12-22
+  evening, where 0.8 CPU-minutes a us (96 s) had been measured with the cores shared on ed6da5c.
+  Fix: time-outs for a slow machine that shares its cores (model 120 minutes, flow, sample,
+  decide and loop 60, logic 30), `SIGNOFF_JOBS` set from the machine (half again as many slots as
+  `nproc`, so that conv starts early), and less work a run (the notes below). With one slot a
+  core on 8 cores, conv started only when the model bench ended, 25 minutes into the run.
+- **Where a time point goes** (slices of the MDAC sweep at tt, private decks in /tmp, one run a
+  core). A 4 us slice took 10,067 time points and 34,900 Newton iterations, 11.6 ms each; 90 % of
+  the time is the devices' load (ngspice's rusage), and a profile puts half of it in PSP's
+  evaluation. Of a cycle's 617 time points, 330 lie in the 15 ns after the rising edge and 160
+  after the falling edge. Measured changes, with the largest local change of a residue (its
+  difference less 1.86 times the previous residue's):
+  - source edges in one straight piece instead of four: 8 % less CPU, under 0.03 mV;
+  - clock corners every 2 ns instead of 1 ns: 3 % less, 0.02 mV;
+  - a 5 or 10 ns step cap: slower than 2 ns (not finished when the 2 ns run ended);
+  - reltol 1e-3: 40 % less, up to 0.14 mV; a staircase at ff then stopped at 1.14 us (refp),
+    so it is not used (reltol 3e-4: 21 % less, up to 0.09 mV, not tried on a whole run);
+  - trapezoidal integration in place of gear: 17 % less (8,317 time points), up to 0.07 mV,
+    mostly of one sign. Trap's error constant (1/12) is smaller than gear's (2/9), so at one
+    truncation tolerance it takes longer steps. Adopted.
+  - the two comparators left out: 33 % less, up to 0.09 mV. Not used: they load the bus.
+- **Merged fingers stopped an operating point** (budget attempt). Magic extracts the amplifier's
+  10 devices as 140 fingers. One device of m fingers for each parallel set, with the fingers'
+  junctions summed, gave the same sweep residues to 1 uV and 5 % less CPU on the slice. The noise
+  deck's operating point at ss then failed (gmin and source stepping, both integration methods),
+  while the netlist of 140 fingers solves it. Not used.
+- **offset** bisects each trip point in 8 halvings of its 120 mV window (0.47 mV) instead of 11
+  (60 uV), a thirtieth of the 15 mV sigma row; 27 % fewer transients.
+- **The configurations outside CI follow.** `benches/crossings.toml`, `beta.toml` and
+  `gain_doubled.toml` take trap too. Their recorded results (`doc/crossings.md`, `feedback-beta`,
+  review R8) come from gear runs before it and were not rerun.
