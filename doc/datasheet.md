@@ -77,7 +77,7 @@ must therefore be busy: a sine or noise that crosses ±Vref/4 is enough, while a
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit ed6da5c (2026-12-22, `signoff run
+Every figure below comes from `.ci/run` on a clean clone of commit bf3a233 (2026-12-22, `signoff run
 signoff/puck.toml` and `signoff run signoff/core.toml`), unless a row names another run. The
 corners are tt (1.2 V, 27 C), ss (1.08 V, −20 C, wcs passives) and ff (1.32 V, 85 C, bcs
 passives). The source column says what was simulated: *model* is the real-number model with the
@@ -91,13 +91,13 @@ miss their limit and are listed in `signoff/pending`.
 
 | parameter | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| SNDR after a sine calibration, −1 dBFS at 122.0 kHz (`sndr`) | ≥ 56 dB | 59.8 | 58.9 | 58.5 | met |
-| SNDR after a Gaussian-noise calibration (`sndr`) | ≥ 56 dB | 59.0 | 58.7 | 58.2 | met |
-| SNDR gain over radix 2 without the cubic term (`sndr_gain`) | ≥ 15 dB | 25.0 | 23.6 | 24.5 | met |
-| SNDR with the coefficients of 2^17 against 2^19 conversions (`settle`) | ≤ 1 dB | 0.43 | 0.11 | 0.44 | met |
-| SFDR after the sine calibration | – | 72.8 | 73.5 | 68.8 | |
-| SNDR with radix 2 and no cubic term | – | 34.8 | 35.3 | 34.0 | |
-| η1 after the sine calibration | – | 0.5389 | 0.5365 | 0.5427 | |
+| SNDR after a sine calibration, −1 dBFS at 122.0 kHz (`sndr`) | ≥ 56 dB | 59.7 | 58.8 | 58.5 | met |
+| SNDR after a Gaussian-noise calibration (`sndr`) | ≥ 56 dB | 58.9 | 58.9 | 57.8 | met |
+| SNDR gain over radix 2 without the cubic term (`sndr_gain`) | ≥ 15 dB | 24.9 | 23.4 | 24.5 | met |
+| SNDR with the coefficients of 2^17 against 2^19 conversions (`settle`) | ≤ 1 dB | 0.30 | 0.21 | 0.35 | met |
+| SFDR after the sine calibration | – | 72.4 | 71.5 | 68.6 | |
+| SNDR with radix 2 and no cubic term | – | 34.8 | 35.4 | 34.0 | |
+| η1 after the sine calibration | – | 0.5390 | 0.5369 | 0.5428 | |
 
 The SNDR record holds 4096 conversions of a coherent −1 dBFS sine (1999 cycles) taken after a
 calibration of 2^17 conversions. The model's parameters come from the MDAC sweep (stage gain per
@@ -115,18 +115,18 @@ bench.
 | CMFB phase margin (`loop`) | ≥ 45 deg | 86.8 | 89.7 | 86.5 | met |
 | start-up to ±10 mV output common mode, from the start of a 1 us ramp of supplies, references, input and bias current, clock from 1 us, `rst_n` half a cycle later (`startup`) | ≤ 10 us | 2.43 | 1.86 | 2.43 | met |
 | power, analog blocks and clock generator (`power`) | ≤ 100 uW (stretch 60) | 85.7 | – | – | met |
-| comparator offset sigma, 30 samples (`offset`, schematic) | ≤ 15 mV | 7.20 | – | – | met |
-| trip points H, H shifted, L, L shifted, means of 30 (`offset`, schematic) | ±45 mV of ±Vref/4, +3Vref/8, −Vref/8 | 125.1, 187.3, -125.5, -63.2 mV | – | – | met |
-| comparator decision, 1 mV overdrive (`decide`) | ≤ 5 ns | 1.21 | 2.03 | 0.84 | met |
-| input sampling THD, −1 dBFS at 121 kHz (`sample`) | ≤ −66 dBc | -91.2 | -71.8 | -94.8 | met |
+| comparator offset sigma, 30 samples (`offset`, schematic) | ≤ 15 mV | 7.23 | – | – | met |
+| trip points H, H shifted, L, L shifted, means of 30 (`offset`, schematic) | ±45 mV of ±Vref/4, +3Vref/8, −Vref/8 | 125.1, 187.3, -125.5, -63.1 mV | – | – | met |
+| comparator decision, 1 mV overdrive (`decide`) | ≤ 5 ns | 1.22 | 2.05 | 0.85 | met |
+| input sampling THD, −1 dBFS at 121 kHz (`sample`) | ≤ −66 dBc | -91.1 | -71.7 | -94.7 | met |
 | output common mode over bias and amplifier mismatch, sigma of 30 (`bias_match`) | ≤ 3 mV | 2.50 | – | – | met |
 | memory of the previous residue (`memory`) | ≤ 1e-3 | 2.2e-04 | 2.1e-04 | 2.6e-04 | met |
-| memory in the vin sample (`memory`) | ≤ 2e-4 | 2.3e-09 | 8.3e-09 | 3.6e-08 | met |
-| summing-node reset τ over the gap (`memory`) | ≤ 0.2 | 0.100 | 0.195 | 0.086 | met |
+| memory in the vin sample (`memory`) | ≤ 2e-4 | 2.3e-09 | 6.8e-09 | 4.3e-08 | met |
+| summing-node reset τ over the gap (`memory`) | ≤ 0.2 | 0.100 | 0.193 | 0.086 | met |
 | staircase codes against the ideal codes (`conv`, tt) | ≤ 2 LSB | 1 | – | – | met |
 | staircase codes against the model's codes (`conv`) | ≤ 2 LSB | 1 | 1 | 2 | met |
-| residue 1 against the model (`conv`) | ≤ 3 mV | 0.22 | 1.81 | 2.69 | met |
-| residues 1–3 against the model (`conv`) | ≤ 0.5 mV | 0.27 | 1.81 | 2.69 | open (ss, ff) |
+| residue 1 against the model (`conv`) | ≤ 3 mV | 0.20 | 1.82 | 2.71 | met |
+| residues 1–3 against the model (`conv`) | ≤ 0.5 mV | 0.26 | 1.82 | 2.71 | open (ss, ff) |
 
 ### Drawn blocks (`signoff/core.toml`, extracted)
 

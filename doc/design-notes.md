@@ -282,7 +282,8 @@ judged on the clean-clone run's waveforms and single reruns:
   Fix: time-outs for a slow machine that shares its cores (model 120 minutes, flow, sample,
   decide and loop 60, logic 30), `SIGNOFF_JOBS` set from the machine (half again as many slots as
   `nproc`, so that conv starts early), and less work a run (the notes below). With one slot a
-  core on 8 cores, conv started only when the model bench ended, 25 minutes into the run.
+  core on 8 cores, conv had not started 20 minutes into the run, while the model, gain and
+  startup benches held the slots.
 - **Where a time point goes** (slices of the MDAC sweep at tt, private decks in /tmp, one run a
   core). A 4 us slice took 10,067 time points and 34,900 Newton iterations, 11.6 ms each; 90 % of
   the time is the devices' load (ngspice's rusage), and a profile puts half of it in PSP's
@@ -296,7 +297,11 @@ judged on the clean-clone run's waveforms and single reruns:
     so it is not used (reltol 3e-4: 21 % less, up to 0.09 mV, not tried on a whole run);
   - trapezoidal integration in place of gear: 17 % less (8,317 time points), up to 0.07 mV,
     mostly of one sign. Trap's error constant (1/12) is smaller than gear's (2/9), so at one
-    truncation tolerance it takes longer steps. Adopted.
+    truncation tolerance it takes longer steps. Adopted. One figure moves with it: the decide
+    bench's supply-current integral over one decision gives 3.35 uW at tt with trap against
+    2.34 uW with gear (signoff sim of decide on bf3a233), while the power bench's average over 22
+    cycles gives 85.65 uW with trap against 85.7 with gear (ed6da5c). Which of the two
+    comparator readings is nearer was not traced (`comp-power`).
   - the two comparators left out: 33 % less, up to 0.09 mV. Not used: they load the bus.
 - **Merged fingers stopped an operating point** (budget attempt). Magic extracts the amplifier's
   10 devices as 140 fingers. One device of m fingers for each parallel set, with the fingers'
@@ -308,3 +313,14 @@ judged on the clean-clone run's waveforms and single reruns:
 - **The configurations outside CI follow.** `benches/crossings.toml`, `beta.toml` and
   `gain_doubled.toml` take trap too. Their recorded results (`doc/crossings.md`, `feedback-beta`,
   review R8) come from gear runs before it and were not rerun.
+- **The whole run with these changes** (open, `ci-time`). The clean-clone `.ci/run` of bf3a233
+  took 98 minutes on 8 cores and 631 CPU-minutes on the slower machine, with 12 signoff slots:
+  77 minutes on the rows and 19 on the faults. puck.toml gave SIGNOFF OPEN with every row met but
+  `resid3_agree` and all five faults caught; core.toml gave SIGNOFF PASS. Against the gear run of
+  ed6da5c: the model's SNDR after the sine calibration 59.7, 58.8, 58.5 against 59.8, 58.9,
+  58.5 dB and after the noise calibration 58.9, 58.9, 57.8 against 59.0, 58.7, 58.2 dB, SFDR at
+  ss 71.5 against 73.5 dB, settle 0.30, 0.21, 0.35 against 0.43, 0.11, 0.44 dB, resid_agree 0.20,
+  1.82, 2.71 against 0.22, 1.81, 2.69 mV, the vin memory at ss and ff 6.8e-9 and 4.3e-8 against
+  8.3e-9 and 3.6e-8, and the comparator offset sigma 7.23 against 7.20 mV (8 halvings). Stage
+  gains, phase margins, start-up, power and the noise estimates are unchanged in the digits the
+  README shows; the README's and the datasheet's tables show this run's figures.
